@@ -1,0 +1,39 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -70 -110 70 -110 {}
+L 4 70 -110 70 110 {}
+L 4 70 110 -70 110 {}
+L 4 -70 110 -70 -110 {}
+L 4 -90 -90 -70 -90 {}
+L 4 -90 -50 -70 -50 {}
+L 4 -90 -10 -70 -10 {}
+L 4 -90 30 -70 30 {}
+L 4 -90 70 -70 70 {}
+L 4 70 -50 90 -50 {}
+L 4 70 -10 90 -10 {}
+L 4 70 30 90 30 {}
+B 5 -92.5 -92.5 -87.5 -87.5 {name=VDD dir=inout}
+B 5 -92.5 -52.5 -87.5 -47.5 {name=VSS dir=inout}
+B 5 -92.5 -12.5 -87.5 -7.5 {name=DRAIN dir=inout}
+B 5 -92.5 27.5 -87.5 32.5 {name=VMIR dir=inout}
+B 5 -92.5 67.5 -87.5 72.5 {name=PRECHARGE dir=in}
+B 5 87.5 -52.5 92.5 -47.5 {name=OUT1 dir=out}
+B 5 87.5 -12.5 92.5 -7.5 {name=OUT2 dir=out}
+B 5 87.5 27.5 92.5 32.5 {name=OUT3 dir=out}
+T {VDD} -65 -97 0 0 0.2 0.2 {}
+T {VSS} -65 -57 0 0 0.2 0.2 {}
+T {DRAIN} -65 -17 0 0 0.2 0.2 {}
+T {VMIR} -65 23 0 0 0.2 0.2 {}
+T {PRECHARGE} -65 63 0 0 0.2 0.2 {}
+T {OUT1} 65 -57 0 1 0.2 0.2 {}
+T {OUT2} 65 -17 0 1 0.2 0.2 {}
+T {OUT3} 65 23 0 1 0.2 0.2 {}
+T {@symname} 0 -130 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 115 0 0 0.25 0.25 {hcenter=true}

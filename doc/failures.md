@@ -1,0 +1,42 @@
+# Design failures
+
+Each failure met while building the read path, with its cause and the fix. Runs are at tt on the schematic unless a corner is named.
+
+## Bitline clamp
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Between reads BL drifted up to 0.35 to 0.47 V and the clamp gate fell to VSS, so the next read started from a dead loop. | With the word lines off the clamp can only source current, and nothing draws any. | A 3.1 uA bleed from BL to VSS keeps the loop regulating, and a matched 2.9 uA source returns the current into DRAIN so that the mirror does not count it. |
+| A single long bleed device moved from 1.66 to 2.43 uA over the corners. | Its current did not track the bias units. | The bleed and refill are series stacks of the VBN and VBP bias units. |
+| At sf_hot the input pair entered triode, giving 45 mV of bitline error. | The pair's body on TAIL raised its threshold at 0.2 V of input. | The pair's body is tied to VDD. |
+| The loop bench read 52 degrees where the margin was 45.6 degrees at 2.27 uA. | Breaking the loop at the pair's gate removed most of BL's capacitance. | The bench corrects the loop gain with the measured source current and open-loop BL impedance, checked by double injection within 0.02 degrees. |
+| The true margin was 45.6 degrees with a 32u/1u pair. | The pair's gate capacitance put BL's pole too low. | A 24u/0.5u pair with a 17u x 17u compensation capacitor gives 55 degrees. |
+| At ss cold, idle, the mirror saw 0.6 uA of extra current. | The refill lost current with DRAIN high. | The bleed units were narrowed from 6.3u to 5.9u. |
+
+## Column mirror and comparator
+
+| Failure | Cause | Fix |
+|---|---|---|
+| DONE rose when LATCH fell. | The OAI22 output was inverted a second time. | The OAI22 output drives the DONE stage directly. |
+| Mirror copies were 13 % low when HOLD fell. | bias_gen's VMIR replica (12u/1.5u) no longer matched the 8u/1.2u mirror diode, so VMIR sat 19 mV off. | The replica is an 8u/1.2u ng=2 device. |
+| Decisions took 1.1 to 1.2 ns. | A 4u/0.5u input pair has little overdrive at 0.4 to 0.6 V. | A W/L 48 input pair and 0.3u reset switches. |
+| Comparator offset was 30.7 nA sigma (0.82 %). | Small input and latch pairs. | Larger pairs give 25.7 nA (0.69 %). |
+| Comparator 1 showed a systematic offset of -0.27 uA in a block test. | The reference mirrors' spare outputs sit at VDD while the data mirror's swing, so the two gates see different Miller charge. | Open: listed in signoff/pending. |
+| At ss, 1.08 V, -40 C a block test decided wrongly with B at 0.43 V. | The PMOS input pair has too little overdrive at that input level. | Open: listed in signoff/pending with the corners. |
+| In the first whole read, 7 of 16 codes were wrong although every A - B at LATCH had the right sign. | D settled 10 to 80 ps after VALID rose, because the decode of T takes 0.22 to 0.29 ns and DONE reached VALID in 0.19 ns. | DONE rises through a four-stage delay and an AND, 0.44 to 0.53 ns after T settles, and still falls within two gates. |
+
+## Sequencer and synthesis
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Yosys reported seven undriven outputs. | The kit cells were read without port directions. | read_liberty -lib before synthesis. |
+| The mapped netlist's port order differed from the analog top level. | Yosys does not keep the declared order, and splitnets reordered buses. | The SPICE writer takes the port order explicitly and matches pins by name. |
+
+## Whole read path and benches
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Ten reads took 5.9 core-minutes, over the 5 allowed for sixteen. | The 644-transistor sequencer and the clock's PULSE breakpoints forced about 14 time points a nanosecond. | A smooth clock with the same 50 ps edges, KLU and trtol 15, and a reset wait of 20 cycles in place of 32. |
+| Runs stopped with 'timestep too small' at node vdd, at clock edges and StrongARM decisions, in 9 of 30 offset samples. | The supply node behind 5 Ohm had only device capacitance, and the Newton iteration failed to settle there. Gear integration made it worse (24 of 30). | A 50 pF supply_decap block, and vntol 50 uV, abstol 10 pA and rshunt 1e11 in the read fixture. |
+| The offset search drifted away from the trip point in some samples. | The first read after reset draws about 1 % more current than later reads. | The search makes a warm-up read first and does not use it. |
+| A sample whose transient had stopped still printed an offset. | A failed measure keeps its old value. | The search checks after every stop that the transient reached it, and prints no figure otherwise. |
