@@ -4,7 +4,7 @@
 * With the default vntol and abstol the Newton iteration sometimes fails to settle at a
 * clock edge or while the StrongARMs regenerate, and the run stops with 'timestep too small'.
 * 50 uV and 10 pA are far below the figures measured here, and reltol stays at 1e-3.
-.option klu trtol=15 vntol=5e-5 abstol=1e-11 rshunt=1e11 method=gear
+.option klu trtol=15 vntol=5e-5 abstol=1e-11 rshunt=1e11
 
 * Timing
 * The first read is requested at the earliest edge that RESET_WAIT allows (the 22nd after
@@ -27,8 +27,10 @@ rref vref_source vref 100
 ibias ibias 0 10u
 ribias ibias 0 10meg
 cibias ibias 0 1p
-* A smooth 50 ps clock edge places no breakpoints, which saves a quarter of the time points
-bclk clk_source 0 v = vdd/2*(1 + tanh(35*sin(2*pi*(time - tclk/2)/tclk)))
+* The clock is a smooth 100 ps edge, 2 % of the period. It places no breakpoints, which saves
+* a quarter of the time points. With 50 ps edges some runs stopped with 'timestep too small'
+* 0.1 to 0.5 ns after an edge, while the flip-flops and the circuits they drive switched.
+bclk clk_source 0 v = vdd/2*(1 + tanh(17.5*sin(2*pi*(time - tclk/2)/tclk)))
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 7.8n 0 7.85n {vdd})
 rrst rst_source rst_n 50

@@ -16,34 +16,6 @@ nukta-sense is the read path of a two-bit-per-cell resistive trim memory on IHP 
    supply_decap: 50 pF of MIM between VDD and VSS
 ```
 
-| Block | File | Function |
-|---|---|---|
-| bias_gen | schematics/bias_gen.sch | OTA biases from IBIAS, and VMIR, a replica of the mirror diode at 3.75 uA on 2 pF |
-| bitline_clamp | schematics/bitline_clamp.sch | Symmetric OTA and NMOS clamp holding a bitline at VREF, running whenever RST_N is high, with a 3.1 uA bleed returned into DRAIN |
-| column_mirror | schematics/column_mirror.sch | PMOS diode and three equal copies, gate tied to VMIR while PRECHARGE is high |
-| current_comparator | schematics/current_comparator.sch | Integrating nodes A and B held at VSS by HOLD, PMOS-input StrongARM fired by LATCH, SR latch for T, DONE after T has settled |
-| supply_decap | schematics/supply_decap.sch | Supply decoupling |
-| read_sequencer | rtl/read_sequencer.sv | Read sequence, reset wait, decode of T, VALID |
-| read_path | schematics/read_path.sch | Top level |
-
-## Ports
-
-| Port | Direction | Description |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V, shared with the sensor's digital filter |
-| BL | analog | data bitline |
-| RBL1, RBL2, RBL3 | analog | reference bitlines (13.3, 26.7 and 53.3 kOhm cells) |
-| VREF | input | 0.2 V clamp level |
-| IBIAS | input | 10 uA drawn out of the pin |
-| CLK | input | 200 MHz sequencer clock |
-| RST_N | input | reset, active low; low also powers the clamps down |
-| SE | input | sense enable, synchronous; a read starts at the first CLK edge that samples SE high after it was low |
-| WLEN | output | word-line enable to the array's row and reference-row drivers |
-| D[1:0] | output | code, D = T1 + T2 + T3 |
-| VALID | output | high once all three comparators have decided |
-
-A read runs for 10 CLK cycles from the edge that registers SE. WLEN and PRECHARGE rise at that edge, PRECHARGE falls one cycle later, HOLD falls after two and LATCH rises after three, and WLEN falls after four. VALID falls after the edge that registers SE, so you must ignore VALID and D at the first CLK edge after you raise SE. After RST_N rises the sequencer waits 20 cycles (RESET_WAIT) for the clamps to settle, and a read requested during the wait starts at the 22nd edge after reset release.
-
 ## Results
 
 RESULTS_TABLE
@@ -72,3 +44,33 @@ You need the machine's ngspice, xschem, Yosys with read_slang, Icarus Verilog an
 | offset | benches/offset.sp | Trip point of comparator 3 found by a search on the cell's resistance within one transient |
 
 The array model (benches/array.spice) is the bench's: cells of a temperature-independent resistor behind an sg13_lv_nmos select device, the data column, the reference columns and word-line drivers of kit gates.
+
+## Blocks
+
+| Block | File | Function |
+|---|---|---|
+| bias_gen | schematics/bias_gen.sch | OTA biases from IBIAS, and VMIR, a replica of the mirror diode at 3.75 uA on 2 pF |
+| bitline_clamp | schematics/bitline_clamp.sch | Symmetric OTA and NMOS clamp holding a bitline at VREF, running whenever RST_N is high, with a 3.1 uA bleed returned into DRAIN |
+| column_mirror | schematics/column_mirror.sch | PMOS diode and three equal copies, gate tied to VMIR while PRECHARGE is high |
+| current_comparator | schematics/current_comparator.sch | Integrating nodes A and B held at VSS by HOLD, PMOS-input StrongARM fired by LATCH, SR latch for T, DONE after T has settled |
+| supply_decap | schematics/supply_decap.sch | Supply decoupling |
+| read_sequencer | rtl/read_sequencer.sv | Read sequence, reset wait, decode of T, VALID |
+| read_path | schematics/read_path.sch | Top level |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, shared with the sensor's digital filter |
+| BL | analog | data bitline |
+| RBL1, RBL2, RBL3 | analog | reference bitlines (13.3, 26.7 and 53.3 kOhm cells) |
+| VREF | input | 0.2 V clamp level |
+| IBIAS | input | 10 uA drawn out of the pin |
+| CLK | input | 200 MHz sequencer clock |
+| RST_N | input | reset, active low; low also powers the clamps down |
+| SE | input | sense enable, synchronous; a read starts at the first CLK edge that samples SE high after it was low |
+| WLEN | output | word-line enable to the array's row and reference-row drivers |
+| D[1:0] | output | code, D = T1 + T2 + T3 |
+| VALID | output | high once all three comparators have decided |
+
+A read runs for 10 CLK cycles from the edge that registers SE. WLEN and PRECHARGE rise at that edge, PRECHARGE falls one cycle later, HOLD falls after two and LATCH rises after three, and WLEN falls after four. VALID falls after the edge that registers SE, so you must ignore VALID and D at the first CLK edge after you raise SE. After RST_N rises the sequencer waits 20 cycles (RESET_WAIT) for the clamps to settle, and a read requested during the wait starts at the 22nd edge after reset release.

@@ -37,6 +37,24 @@ Each failure met while building the read path, with its cause and the fix. Runs 
 | Failure | Cause | Fix |
 |---|---|---|
 | Ten reads took 5.9 core-minutes, over the 5 allowed for sixteen. | The 644-transistor sequencer and the clock's PULSE breakpoints forced about 14 time points a nanosecond. | A smooth clock with the same 50 ps edges, KLU and trtol 15, and a reset wait of 20 cycles in place of 32. |
-| Runs stopped with 'timestep too small' at node vdd, at clock edges and StrongARM decisions, in 9 of 30 offset samples. | The supply node behind 5 Ohm had only device capacitance, and the Newton iteration failed to settle there. Gear integration made it worse (24 of 30). | A 50 pF supply_decap block, and vntol 50 uV, abstol 10 pA and rshunt 1e11 in the read fixture. |
+| Runs stopped with 'timestep too small' at node vdd, at clock edges and StrongARM decisions, in 9 of 30 offset samples. | The supply node behind 5 Ohm had only device capacitance, and the Newton iteration failed to settle there. | A 50 pF supply_decap block, and vntol 50 uV, abstol 10 pA and rshunt 1e11 in the read fixture. The read bench then runs through, but 4 to 6 of 30 offset samples still stop 0.3 to 0.4 ns after LATCH rises, while comparator 3 regenerates from near balance. Open: listed in signoff/pending. |
 | The offset search drifted away from the trip point in some samples. | The first read after reset draws about 1 % more current than later reads. | The search makes a warm-up read first and does not use it. |
 | A sample whose transient had stopped still printed an offset. | A failed measure keeps its old value. | The search checks after every stop that the transient reached it, and prints no figure otherwise. |
+
+## Attempts on the offset bench's 'timestep too small'
+
+Each attempt ran the 30 fixed-seed samples of the offset bench at tt, or the failing samples cut short just past their failure.
+
+| Attempt | Samples that stopped |
+|---|---|
+| Trapezoidal rule, default tolerances | 9 of 30 |
+| Gear rule, reltol 5e-4 | 9 of 30 |
+| 50 pF supply decoupling, Gear rule | 24 of 30 |
+| 50 pF supply decoupling, trapezoidal rule | 4 of 30 |
+| Decoupling, trapezoidal rule, vntol 50 uV, abstol 10 pA, rshunt 1e11 | 6 of 30 |
+| The same with 1 fF wire loads on the StrongARM's inner nodes | 4 of 30 |
+| The same with the Gear rule | 18 of 29 |
+| Iteration limit itl4 raised to 50 (whole read bench) | no change |
+| MIM and rppd replaced by ideal elements (a test copy only) | no change |
+
+The read bench ran through at tt with the decoupling and the trapezoidal rule in every run after the decoupling was added.
