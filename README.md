@@ -18,7 +18,28 @@ nukta-sense is the read path of a two-bit-per-cell resistive trim memory on IHP 
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic, in the `.ci/run` run on a clean clone of commit 156b6c8 (`signoff run signoff/nukta_sense.toml`, 2026-12-20), unless the row says otherwise. The rows that are not met stand in signoff/pending with their reasons.
+
+| Row | Limit | Value | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| read_codes_tt | 16 of 16 reads | 16 | tt | schematic | met |
+| read_codes | 16 of 16 at every corner | 16 at tt, ss_cold, fs_cold and sf_hot; no figure at ff_hot | ff_hot | schematic | pending: the ff_hot transient stops with 'timestep too small' |
+| ripple_codes | 16 of 16 at every corner and phase | 14 | ff_hot, 270 degrees | schematic | pending |
+| bitline_error | at most 30 mV | 19.3 mV | sf_hot | schematic | pending: no figure at ff_hot |
+| access_time | at most 25 ns | 26.66 ns (21.35 ns at tt) | ss_cold | schematic | pending; extracted core not drawn yet |
+| offset_3u75 | within 0.4 uA at 3 sigma | mean -0.109 uA, sigma 0.164 uA, -0.60 uA at mean - 3 sigma (28 of 30 samples) | tt | schematic | pending |
+| offset_3u75_stretch | within 0.25 uA at 3 sigma | as offset_3u75 | tt | schematic | stretch, not met |
+| supply_current | at most 360 uA | 258.7 uA, of which the sequencer 78.6 uA | tt | schematic | met |
+| clamp_stability | at least 45 degrees | 51.5 degrees; load-mirror pole at least 3.36 times the crossover | ff_hot | schematic | met |
+| model_agreement | at most 15 % | | | model | not built yet |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | | | logic | not built yet |
+| flow_routing, flow_setup, flow_hold | 0 violations, no negative slack | | | layout | not built yet |
+
+The whole of CI took 29 minutes on 8 cores (214 core-minutes). CI plants one circuit fault, a dropped digit in the clamp compensation capacitor (tests/faults/clamp_compensation.patch), and the faults check passed: the loop bench fails with it. A separate run of the loop bench at tt on a patched copy gave -12.5 degrees of margin.
+
+The 16-read transient at tt took 311 s of CPU run alone (`signoff sim signoff/nukta_sense.toml read --corner tt`, 2026-12-20), over the 300 s it may take. One offset sample runs 6 reads in 413 ns of simulated time, about 140 s at the same rate, over its 120 s. Both stand in signoff/pending.
+
+The simulator still stops with 'timestep too small' in some runs, 0.1 to 0.5 ns after a clock edge, most often at ff_hot: one read run, four of the twenty ripple runs and two of the thirty offset samples. doc/failures.md lists what was tried.
 
 ## Use
 
@@ -31,7 +52,7 @@ You need the machine's ngspice, xschem, Yosys with read_slang, Icarus Verilog an
 | `make test` | Runs the pytest tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make thresholds` | Runs the offset search at the 7.5 and 15 uA thresholds on 30 fixed-seed samples |
 
-`.ci/run` installs what it needs and runs `make test` from a clean build.
+`.ci/run` installs what it needs and runs `make test` from a clean build. `make thresholds` has not been run yet, so the 7.5 and 15 uA offsets have no figures.
 
 ## Benches
 

@@ -38,6 +38,8 @@ Each failure met while building the read path, with its cause and the fix. Runs 
 |---|---|---|
 | Ten reads took 5.9 core-minutes, over the 5 allowed for sixteen. | The 644-transistor sequencer and the clock's PULSE breakpoints forced about 14 time points a nanosecond. | A smooth clock with the same 50 ps edges, KLU and trtol 15, and a reset wait of 20 cycles in place of 32. |
 | Runs stopped with 'timestep too small' at node vdd, at clock edges and StrongARM decisions, in 9 of 30 offset samples. | The supply node behind 5 Ohm had only device capacitance, and the Newton iteration failed to settle there. | A 50 pF supply_decap block, and vntol 50 uV, abstol 10 pA and rshunt 1e11 in the read fixture. The read bench then runs through, but 4 to 6 of 30 offset samples still stop 0.3 to 0.4 ns after LATCH rises, while comparator 3 regenerates from near balance. Open: listed in signoff/pending. |
+| Under supply ripple at ff_hot, one 18 kOhm read of the 16 gave code 0 at three of the four phases. | Comparator 1 decided wrongly with A1 - B1 at -75 mV, so a ripple edge during its decision upset the StrongARM; the stepped ripple origin put an edge there. | Open: listed in signoff/pending. |
+| Access time reached 26.7 ns at ss_cold and 26.3 ns at fs_cold. | The cold corners slow the StrongARM decision, the DONE delay and the logic after LATCH at 19.7 ns. | Open: listed in signoff/pending. |
 | The offset search drifted away from the trip point in some samples. | The first read after reset draws about 1 % more current than later reads. | The search makes a warm-up read first and does not use it. |
 | A sample whose transient had stopped still printed an offset. | A failed measure keeps its old value. | The search checks after every stop that the transient reached it, and prints no figure otherwise. |
 
@@ -55,6 +57,7 @@ Each attempt ran the 30 fixed-seed samples of the offset bench at tt, or the fai
 | The same with 1 fF wire loads on the StrongARM's inner nodes | 4 of 30 |
 | The same with the Gear rule | 18 of 29 |
 | Iteration limit itl4 raised to 50 (whole read bench) | no change |
+| Decoupling, trapezoidal rule, relaxed tolerances, 100 ps clock edges in place of 50 ps | 2 of 30 |
 | MIM and rppd replaced by ideal elements (a test copy only) | no change |
 
-The read bench ran through at tt with the decoupling and the trapezoidal rule in every run after the decoupling was added.
+Every stop fell 0.1 to 0.5 ns after a clock edge, while the flip-flops and what they drive switched, and most after the edge that raises LATCH. A maximum step of 50 or 70 ps in place of 100 ps also ran through each failing read and ripple deck that was tried, at 1.4 to 2 times the CPU time.
