@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while building the read path, with its cause and the fix. Runs are at tt on the schematic unless a corner is named.
+Each failure met while building the read path, with its cause and the fix. All runs are on the schematic. They are at tt unless a corner is named, and corner figures come from the `.ci/run` run on commit 156b6c8 unless another run is named.
 
 ## Bitline clamp
 
@@ -36,9 +36,9 @@ Each failure met while building the read path, with its cause and the fix. Runs 
 
 | Failure | Cause | Fix |
 |---|---|---|
-| Ten reads took 5.9 core-minutes, over the 5 allowed for sixteen. | The 644-transistor sequencer and the clock's PULSE breakpoints forced about 14 time points a nanosecond. | A smooth clock with the same 50 ps edges, KLU and trtol 15, and a reset wait of 20 cycles in place of 32. |
+| Ten reads took 5.9 core-minutes, over the 5 allowed for sixteen. | The 644-transistor sequencer and the clock's PULSE breakpoints forced about 14 time points a nanosecond. | A smooth clock with no breakpoints (now with 100 ps edges, see below), KLU and trtol 15, and a reset wait of 20 cycles in place of 32. |
 | Runs stopped with 'timestep too small' at node vdd, at clock edges and StrongARM decisions, in 9 of 30 offset samples. | The supply node behind 5 Ohm had only device capacitance, and the Newton iteration failed to settle there. | A 50 pF supply_decap block, and vntol 50 uV, abstol 10 pA and rshunt 1e11 in the read fixture. The read bench then runs through, but 4 to 6 of 30 offset samples still stop 0.3 to 0.4 ns after LATCH rises, while comparator 3 regenerates from near balance. Open: listed in signoff/pending. |
-| Under supply ripple at ff_hot, one 18 kOhm read of the 16 gave code 0 at three of the four phases. | Comparator 1 decided wrongly with A1 - B1 at -75 mV, so a ripple edge during its decision upset the StrongARM; the stepped ripple origin put an edge there. | Open: listed in signoff/pending. |
+| Under supply ripple at ff_hot, one 18 kOhm read of the 16 gave code 0 at three of the four phases, in a full run with 50 ps clock edges. In the run on 156b6c8, 270 degrees gave 14 of 16, 90 degrees gave 16, and 0 and 180 degrees stopped with 'timestep too small'. | Comparator 1 decided wrongly with A1 - B1 at -75 mV, so a ripple edge during its decision upset the StrongARM; the stepped ripple origin put an edge there. | Open: listed in signoff/pending. |
 | Access time reached 26.7 ns at ss_cold and 26.3 ns at fs_cold. | The cold corners slow the StrongARM decision, the DONE delay and the logic after LATCH at 19.7 ns. | Open: listed in signoff/pending. |
 | The offset search drifted away from the trip point in some samples. | The first read after reset draws about 1 % more current than later reads. | The search makes a warm-up read first and does not use it. |
 | A sample whose transient had stopped still printed an offset. | A failed measure keeps its old value. | The search checks after every stop that the transient reached it, and prints no figure otherwise. |
@@ -49,7 +49,7 @@ Each attempt ran the 30 fixed-seed samples of the offset bench at tt, or the fai
 
 | Attempt | Samples that stopped |
 |---|---|
-| Trapezoidal rule, default tolerances | 9 of 30 |
+| Trapezoidal rule, default tolerances (whole read bench only, not the offset bench) | the read stopped at 643 ns |
 | Gear rule, reltol 5e-4 | 9 of 30 |
 | 50 pF supply decoupling, Gear rule | 24 of 30 |
 | 50 pF supply decoupling, trapezoidal rule | 4 of 30 |
