@@ -126,7 +126,8 @@ These changes were made during design. No independent review of them has been he
        a switching filter.
      - read, ripple and offset benches
    * - The reference mirrors' spare outputs are tied to VDD
-     - As in the plan. Block tests show that this leaves a systematic offset of up to 8 mV at
+     - As in the plan. A schematic block test of the mirrors and comparators at tt (its deck is
+       not kept in the project) shows that this leaves a systematic offset of up to 8 mV at
        comparator 3, because the data mirror's spare outputs swing and these do not. It is
        open.
      - offset bench (listed in signoff/pending)
