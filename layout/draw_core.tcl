@@ -1,0 +1,297 @@
+# Read path core layout
+#
+# Devices come from the kit's Magic generators, one finger each, placed in rows.
+# Below each row runs its body tap, and above it a routing channel: every
+# terminal rises on its own Metal2 strap (Metal4 for capacitor plates) to a
+# Metal3 track of its net. Nets that reach more than one channel, or leave the
+# cell, climb a Metal4 riser right of the rows.
+
+units microns
+drc off
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out_dir
+cd $out_dir
+
+# Geometry in microns
+set wire 0.3
+set pitch 0.8
+set lane 0.8
+set pad 0.42
+
+proc rect {layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc vertical {layer x y0 y1} {
+    set h [expr {$::wire / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y0, $y1) - $h}] [expr {$x + $h}] [expr {max($y0, $y1) + $h}]
+}
+
+proc horizontal {layer y x0 x1} {
+    set h [expr {$::wire / 2.0}]
+    rect $layer [expr {min($x0, $x1) - $h}] [expr {$y - $h}] [expr {max($x0, $x1) + $h}] [expr {$y + $h}]
+}
+
+# Via stack between two metals, with pads large enough for metal area
+proc stack {x y from to} {
+    for {set k $from} {$k < $to} {incr k} {
+        square metal$k $x $y $::pad
+        square via$k $x $y $::wire
+    }
+    square metal$to $x $y $::pad
+}
+
+# Generated device and its terminals relative to its origin
+proc make_device {type w l} {
+    set key "$type/$w/$l"
+    if {![info exists ::device_cache($key)]} {
+        set cell [magic::gencell_makecell sg13g2::$type w $w l $l nf 1 guard 0 \
+                      viagate 0 viasrc 0 viadrn 0 topc 1 botc 0]
+        load $cell
+        select top cell
+        set terminals [dict create bbox [box values]]
+        foreach name {D G S} {
+            findlabel $name
+            dict set terminals $name [lrange [box values] 0 1]
+        }
+        set ::device_cache($key) [list $cell $terminals]
+        load $::top
+    }
+    return $::device_cache($key)
+}
+
+# Start a cell
+proc begin_cell {name} {
+    set ::top $name
+    load $name -silent
+    select top cell
+    set ::channels {}
+    set ::taps {}
+    set ::x_right 0
+    set ::y_next 0
+}
+
+# Straps of one row's terminals to the tracks of the channel above it
+proc channel {terminals y_bottom} {
+    set nets {}
+    foreach terminal $terminals {
+        set net [lindex $terminal 0]
+        if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+    }
+    set tracks [dict create]
+    set k 0
+    foreach net $nets {
+        dict set tracks $net [list [expr {$y_bottom + 0.6 + $k * $::pitch}] 1e9 -1e9]
+        incr k
+    }
+    foreach terminal $terminals {
+        lassign $terminal net x y layer
+        lassign [dict get $tracks $net] track_y low high
+        vertical $layer $x $y $track_y
+        if {$layer eq "metal2"} {
+            stack $x $track_y 2 3
+        } else {
+            stack $x $track_y 3 4
+        }
+        dict set tracks $net [list $track_y [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    }
+    lappend ::channels $tracks
+    set ::y_next [expr {$y_bottom + 0.6 + [llength $nets] * $::pitch + 0.6}]
+}
+
+# Row of devices: each item is {name type w l drain gate source}, or gap
+proc device_row {kind items} {
+    set y_tap [expr {$::y_next + 0.6}]
+    set y_base [expr {$y_tap + 1.3}]
+    set x [expr {$::lane + 1.2}]
+    set top $y_base
+    set terminals {}
+    foreach item $items {
+        if {$item eq "gap"} {
+            set x [expr {$x + 2 * $::lane}]
+            continue
+        }
+        lassign $item name type w l drain gate source
+        lassign [make_device $type $w $l] cell shape
+        lassign [dict get $shape bbox] bx0 by0 bx1 by1
+        set x0 [expr {$x + $::lane - $bx0}]
+        set y0 [expr {$y_base - $by0}]
+        getcell $cell child 0um 0um parent ${x0}um ${y0}um
+        identify $name
+        set top [expr {max($top, $y0 + $by1)}]
+
+        # Drain jogs left, source right, gate lifts
+        lassign [dict get $shape D] dx dy
+        lassign [dict get $shape S] sx sy
+        lassign [dict get $shape G] gx gy
+        set lane_left [expr {$x + $::lane / 2.0}]
+        set lane_right [expr {$x0 + $bx1 + $::lane / 2.0}]
+        foreach {net tx ty lane_x} [list $drain [expr {$x0 + $dx}] [expr {$y0 + $dy}] $lane_left \
+                                        $source [expr {$x0 + $sx}] [expr {$y0 + $sy}] $lane_right] {
+            rect metal1 [expr {$tx - 0.145}] [expr {$ty - 0.105}] [expr {$tx + 0.145}] [expr {$ty + 0.105}]
+            square via1 $tx $ty 0.2
+            horizontal metal2 $ty $tx $lane_x
+            lappend terminals [list $net $lane_x $ty metal2]
+        }
+        set tx [expr {$x0 + $gx}]
+        set ty [expr {$y0 + $gy}]
+        set lift [expr {$ty + 0.8}]
+        rect metal1 [expr {$tx - 0.13}] $ty [expr {$tx + 0.13}] $lift
+        square via1 $tx $lift $::wire
+        lappend terminals [list $gate $tx $lift metal2]
+        set x [expr {$x0 + $bx1 + $::lane}]
+    }
+    set x_end $x
+
+    # Body tap under the row
+    set supply [expr {$kind eq "pmos" ? "VDD" : "VSS"}]
+    set diffusion [expr {$kind eq "pmos" ? "nsd" : "psd"}]
+    set contact [expr {$kind eq "pmos" ? "nsc" : "psc"}]
+    rect $diffusion 1.0 [expr {$y_tap - 0.3}] [expr {$x_end - 0.2}] [expr {$y_tap + 0.3}]
+    rect metal1 1.1 [expr {$y_tap - 0.2}] [expr {$x_end - 0.3}] [expr {$y_tap + 0.2}]
+    rect $contact 1.15 [expr {$y_tap - 0.15}] [expr {$x_end - 0.35}] [expr {$y_tap + 0.15}]
+    if {$kind eq "pmos"} {
+        rect nwell 0.4 [expr {$y_tap - 0.8}] [expr {$x_end + 0.4}] [expr {$top + 0.3}]
+    }
+    lappend ::taps [list $supply $y_tap $x_end]
+    set ::x_right [expr {max($::x_right, $x_end)}]
+    channel $terminals [expr {$top + 0.8}]
+}
+
+# Row of MIM capacitors: each item is {name width length top bottom}
+proc capacitor_row {items} {
+    set y_base [expr {$::y_next + 1.0}]
+    set x 1.0
+    set top $y_base
+    set terminals {}
+    foreach item $items {
+        lassign $item name w l net_top net_bottom
+        set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
+        load $cell
+        select top cell
+        lassign [box values] bx0 by0 bx1 by1
+        findlabel C2
+        set tab_dx [lindex [box values] 0]
+        load $::top
+        set x0 [expr {$x - $bx0}]
+        set y0 [expr {$y_base - $by0}]
+        getcell $cell child 0um 0um parent ${x0}um ${y0}um
+        identify $name
+
+        # Top plate over TopMetal1 to a Metal5 landing above the capacitor
+        set land_x $x0
+        set land_y [expr {$y0 + $by1 + 1.8}]
+        rect metal6 [expr {$land_x - 0.85}] $y0 [expr {$land_x + 0.85}] [expr {$land_y + 0.85}]
+        square via5 $land_x $land_y 0.62
+        square metal5 $land_x $land_y 1.0
+        square via4 $land_x $land_y $::wire
+        square metal4 $land_x $land_y $::pad
+        lappend terminals [list $net_top $land_x $land_y metal4]
+
+        # Bottom plate to Metal4 under its right edge
+        set tab_x [expr {$x0 + $tab_dx}]
+        set tab_y [expr {$y0 + $by1 - 0.6}]
+        square via4 $tab_x $tab_y $::wire
+        square metal4 $tab_x $tab_y $::pad
+        lappend terminals [list $net_bottom $tab_x $tab_y metal4]
+
+        set top [expr {max($top, $land_y + 0.85)}]
+        set x [expr {$x0 + $bx1 + 2.0}]
+    }
+    set ::x_right [expr {max($::x_right, $x)}]
+    channel $terminals [expr {$top + 0.8}]
+}
+
+# Tracks and risers, ports labelled on their risers, then save
+proc finish_cell {ports} {
+    # Channels of each net
+    set reach [dict create]
+    set c 0
+    foreach tracks $::channels {
+        dict for {net track} $tracks {dict lappend reach $net $c}
+        incr c
+    }
+    foreach tap $::taps {dict lappend reach [lindex $tap 0] tap}
+
+    # Riser for every net that leaves its channel
+    set x [expr {$::x_right + 1.0}]
+    set risers [dict create]
+    dict for {net places} $reach {
+        if {[llength $places] > 1 || [lsearch -exact $ports $net] >= 0} {
+            dict set risers $net [list $x 1e9 -1e9]
+            set x [expr {$x + $::pitch}]
+        }
+    }
+
+    # Tracks, extended to their risers
+    foreach tracks $::channels {
+        dict for {net track} $tracks {
+            lassign $track y low high
+            if {[dict exists $risers $net]} {
+                lassign [dict get $risers $net] riser_x bottom top
+                set high $riser_x
+                stack $riser_x $y 3 4
+                dict set risers $net [list $riser_x [expr {min($bottom, $y)}] [expr {max($top, $y)}]]
+            }
+            horizontal metal3 $y $low $high
+        }
+    }
+
+    # Body taps to the supply risers
+    foreach tap $::taps {
+        lassign $tap net y x_end
+        lassign [dict get $risers $net] riser_x bottom top
+        horizontal metal1 $y [expr {$x_end - 0.6}] $riser_x
+        stack $riser_x $y 1 4
+        dict set risers $net [list $riser_x [expr {min($bottom, $y)}] [expr {max($top, $y)}]]
+    }
+
+    # Risers and port labels
+    dict for {net riser} $risers {
+        lassign $riser riser_x bottom top
+        vertical metal4 $riser_x $bottom [expr {$top + 0.6}]
+        if {[lsearch -exact $ports $net] >= 0} {
+            box ${riser_x}um [expr {$top + 0.6}]um ${riser_x}um [expr {$top + 0.6}]um
+            label $net c metal4
+        }
+    }
+    set index 1
+    foreach net $ports {
+        if {![dict exists $risers $net]} {error "$::top: port $net has no terminal"}
+        findlabel $net
+        port make $index
+        incr index
+    }
+    writeall force
+}
+
+# Column mirror
+# Diode D and copies 1 to 3, two units each, in common centroid with dummies at the ends.
+begin_cell column_mirror
+device_row nmos {
+    {precharge_n sg13_lv_nmos 2.0 0.13 DRAIN PRECHARGE VMIR}
+    {inverter_n sg13_lv_nmos 0.5 0.13 PRECHARGE_B PRECHARGE VSS}
+}
+set unit {sg13_lv_pmos 4.0 1.2}
+device_row pmos [list \
+    [list dummy_left {*}$unit VDD VDD VDD] \
+    [list diode_a {*}$unit DRAIN DRAIN VDD] \
+    [list copy1_a {*}$unit OUT1 DRAIN VDD] \
+    [list copy2_a {*}$unit OUT2 DRAIN VDD] \
+    [list copy3_a {*}$unit OUT3 DRAIN VDD] \
+    [list copy3_b {*}$unit OUT3 DRAIN VDD] \
+    [list copy2_b {*}$unit OUT2 DRAIN VDD] \
+    [list copy1_b {*}$unit OUT1 DRAIN VDD] \
+    [list diode_b {*}$unit DRAIN DRAIN VDD] \
+    [list dummy_right {*}$unit VDD VDD VDD] \
+    gap \
+    {precharge_p sg13_lv_pmos 4.0 0.13 DRAIN PRECHARGE_B VMIR} \
+    {inverter_p sg13_lv_pmos 1.0 0.13 PRECHARGE_B PRECHARGE VDD} \
+]
+finish_cell {VDD VSS DRAIN VMIR PRECHARGE OUT1 OUT2 OUT3}
