@@ -24,6 +24,12 @@ Each failure met while building the read path, with its cause and the fix. All r
 | Comparator 1 showed a systematic offset of -0.27 uA in a block test. | The reference mirrors' spare outputs sit at VDD while the data mirror's swing, so the two gates see different Miller charge. | Open: listed in signoff/pending. |
 | At ss, 1.08 V, -40 C a block test decided wrongly with B at 0.43 V. | The PMOS input pair has too little overdrive at that input level. | Open: listed in signoff/pending with the corners. |
 | In the first whole read, 7 of 16 codes were wrong although every A - B at LATCH had the right sign. | D settled 10 to 80 ps after VALID rose, because the decode of T takes 0.22 to 0.29 ns and DONE reached VALID in 0.19 ns. | DONE rises through a four-stage delay and an AND, 0.44 to 0.53 ns after T settles, and still falls within two gates. |
+| The mirror gates were still 20 to 60 mV from VMIR when PRECHARGE fell (study deck of the four columns with comparator input stand-ins, ss_cold, schematic). | Near mid-rail at ss, 1.03 to 1.08 V, both halves of the precharge switch have almost no overdrive, and the PMOS half's body on VDD raised its threshold: 0.45 to 2.5 MOhm um. | 8u/8u halves with the PMOS body on VMIR in its own well (58 kOhm um at 1.08 V). The gates now reach VMIR within 0.5 ns; what is left at PRECHARGE fall (up to 19 mV) is the switch drop of the 15 uA reference column. |
+| An unequal switch (24u PMOS, 8u NMOS) lifted every mirror gate by 22 mV when PRECHARGE fell (same study deck, ss_cold). | The two gate edges' feedthrough did not cancel. | Equal NMOS and PMOS halves and a 2u/1u PRECHARGE inverter. |
+| VMIR took about 35 ns to recover after each PRECHARGE, and B3 at LATCH fell from 0.359 to 0.323 V over six reads (same study deck, ss_cold, the former bias_gen and mirror). | A 3.75 uA replica on 2.7 pF. | Three replica units of the mirror diode's W/L at 3.75 uA each, L = 1u, no capacitor: VMIR is back within 1 mV about 5 ns after PRECHARGE falls (sf_hot), with a slower undershoot of 1 to 3 mV. |
+| With the larger replica sunk from VBN, VMIR still crept by 25 mV over the first six reads (same study deck, ss_cold). | The clamps' start-up, as DRAIN falls from VDD, kicks VBN and VBP by about 50 mV, and they take over 200 ns to settle. | The replica sinks hang on their own 2.5 uA diode, copied from the IBIAS diode. The creep is now 7 mV over six reads, left by the IBIAS node itself, which R1 ties to VBP. Open: B3 at LATCH still differs by up to 21 mV between equal reads at ss_cold, since the bleed and refill currents of all four columns follow VBN and VBP while they settle. |
+| Copy against diode mismatch was 1.45 % sigma at 3.75 uA (40 seeds, tt with mismatch, schematic). | An 8u/1.2u pair at gm/Id 14.3. | Two 4.2u/1.8u units per device: W/L 4.67 sets |Vgs| to 0.72 V at 22.2 uA, ss, -40 C, gm/Id to 12.5, and 0.94 % sigma (40 seeds). |
+| During PRECHARGE VMIR rises by 94 to 115 mV at ss_cold and by 104 to 158 mV at sf_hot, the most in the first read after reset, against 0.1 V (same study deck, schematic). | With the word lines off the diodes carry only the clamp's 0.18 to 0.37 uA, so their gates float 130 to 180 mV above VMIR, and PRECHARGE shares about 5 pF of gates with VMIR. The first read at sf_hot starts slowest: B3 at LATCH 0.200 V against 0.270 V in the fourth read. | Open: a replica that holds VMIR against that charge in 5 ns needs hundreds of uA, and a capacitor large enough to hold it recovers too slowly. |
 
 ## Sequencer and synthesis
 
