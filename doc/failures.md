@@ -29,7 +29,7 @@ Each failure met while building the read path, with its cause and the fix. All r
 | VMIR took about 35 ns to recover after each PRECHARGE, and B3 at LATCH fell from 0.359 to 0.323 V over six reads (same study deck, ss_cold, the former bias_gen and mirror). | A 3.75 uA replica on 2.7 pF. | Three replica units of the mirror diode's W/L at 3.75 uA each, L = 1u, no capacitor: VMIR is back within 1 mV about 5 ns after PRECHARGE falls (sf_hot), with a slower undershoot of 1 to 3 mV. |
 | With the larger replica sunk from VBN, VMIR still crept by 25 mV over the first six reads (same study deck, ss_cold). | The clamps' start-up, as DRAIN falls from VDD, kicks VBN and VBP by about 50 mV, and they take over 200 ns to settle. | The replica sinks hang on their own 2.5 uA diode, copied from the IBIAS diode. The creep is now 7 mV over six reads, left by the IBIAS node itself, which R1 ties to VBP. Open: B3 at LATCH still differs by up to 21 mV between equal reads at ss_cold, since the bleed and refill currents of all four columns follow VBN and VBP while they settle. |
 | Copy against diode mismatch was 1.45 % sigma at 3.75 uA (40 seeds, tt with mismatch, schematic). | An 8u/1.2u pair at gm/Id 14.3. | Two 4.2u/1.8u units per device: W/L 4.67 sets |Vgs| to 0.72 V at 22.2 uA, ss, -40 C, gm/Id to 12.5, and 0.94 % sigma (40 seeds). |
-| During PRECHARGE VMIR rises by 94 to 115 mV at ss_cold and by 104 to 158 mV at sf_hot, the most in the first read after reset, against 0.1 V (same study deck, schematic). | With the word lines off the diodes carry only the clamp's 0.18 to 0.37 uA, so their gates float 130 to 180 mV above VMIR, and PRECHARGE shares about 5 pF of gates with VMIR. The first read at sf_hot starts slowest: B3 at LATCH 0.200 V against 0.270 V in the fourth read. | Open: a replica that holds VMIR against that charge in 5 ns needs hundreds of uA, and a capacitor large enough to hold it recovers too slowly. |
+| During PRECHARGE VMIR rises by 94 to 115 mV at ss_cold and by 104 to 158 mV at sf_hot, the most in the first read after reset, against 0.1 V (same study deck, schematic). | With the word lines off the diodes carry only the clamp's 0.18 to 0.37 uA, so their gates float 130 to 180 mV above VMIR, and PRECHARGE shares about 5 pF of gates with VMIR. The first read at sf_hot starts slowest: B3 at LATCH 0.200 V against 0.270 V in the fourth read. In the read bench at ss_cold (schematic, present comparator) B3 at LATCH is 0.279 V in the first read (40 kOhm) against 0.306 and 0.307 V in the 36 kOhm reads 8 and 13. | Open: a replica that holds VMIR against that charge in 5 ns needs hundreds of uA, and a capacitor large enough to hold it recovers too slowly. |
 
 ## Sequencer and synthesis
 
