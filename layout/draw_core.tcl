@@ -105,8 +105,8 @@ proc channel {terminals y_bottom} {
     set ::y_next [expr {$y_bottom + 0.6 + [llength $nets] * $::pitch + 0.6}]
 }
 
-# Row of devices: each item is {name type w l drain gate source}, or gap
-proc device_row {kind items} {
+# Row of devices on one body net: each item is {name type w l drain gate source}, or gap
+proc device_row {kind items {body ""}} {
     set y_tap [expr {$::y_next + 0.6}]
     set y_base [expr {$y_tap + 1.3}]
     set x [expr {$::lane + 1.2}]
@@ -150,7 +150,7 @@ proc device_row {kind items} {
     set x_end $x
 
     # Body tap under the row
-    set supply [expr {$kind eq "pmos" ? "VDD" : "VSS"}]
+    set supply [expr {$body ne "" ? $body : ($kind eq "pmos" ? "VDD" : "VSS")}]
     set diffusion [expr {$kind eq "pmos" ? "nsd" : "psd"}]
     set contact [expr {$kind eq "pmos" ? "nsc" : "psc"}]
     rect $diffusion 1.0 [expr {$y_tap - 0.3}] [expr {$x_end - 0.2}] [expr {$y_tap + 0.3}]
@@ -273,12 +273,16 @@ proc finish_cell {ports} {
 
 # Column mirror
 # Diode D and copies 1 to 3, two units each, in common centroid with dummies at the ends.
+# The precharge PMOS sits in its own well on VMIR.
 begin_cell column_mirror
 device_row nmos {
-    {precharge_n sg13_lv_nmos 2.0 0.13 DRAIN PRECHARGE VMIR}
-    {inverter_n sg13_lv_nmos 0.5 0.13 PRECHARGE_B PRECHARGE VSS}
+    {precharge_n sg13_lv_nmos 8.0 0.13 DRAIN PRECHARGE VMIR}
+    {inverter_n sg13_lv_nmos 1.0 0.13 PRECHARGE_B PRECHARGE VSS}
 }
-set unit {sg13_lv_pmos 4.0 1.2}
+device_row pmos {
+    {precharge_p sg13_lv_pmos 8.0 0.13 DRAIN PRECHARGE_B VMIR}
+} VMIR
+set unit {sg13_lv_pmos 4.2 1.8}
 device_row pmos [list \
     [list dummy_left {*}$unit VDD VDD VDD] \
     [list diode_a {*}$unit DRAIN DRAIN VDD] \
@@ -291,7 +295,6 @@ device_row pmos [list \
     [list diode_b {*}$unit DRAIN DRAIN VDD] \
     [list dummy_right {*}$unit VDD VDD VDD] \
     gap \
-    {precharge_p sg13_lv_pmos 4.0 0.13 DRAIN PRECHARGE_B VMIR} \
-    {inverter_p sg13_lv_pmos 1.0 0.13 PRECHARGE_B PRECHARGE VDD} \
+    {inverter_p sg13_lv_pmos 2.0 0.13 PRECHARGE_B PRECHARGE VDD} \
 ]
 finish_cell {VDD VSS DRAIN VMIR PRECHARGE OUT1 OUT2 OUT3}

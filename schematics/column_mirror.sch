@@ -92,8 +92,3 @@ C {lab_pin.sym} 1480 -370 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 -400 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {PRECHARGE inverter, 2u/1u,
 fast enough that the two switch edges overlap} 1100 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -400 0 0 {name=CW1 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 -430 0 0 {name=l49 sig_type=std_logic lab=DRAIN}
-C {lab_pin.sym} 1800 -370 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {wire load estimate,
-10 fF on the common gate of eight units} 1740 -340 0 0 0.2 0.2 {}
