@@ -5,9 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SPICE := build/spice
 BLOCKS := bias_gen bitline_clamp column_mirror current_comparator supply_decap read_path
 
-.PHONY: all netlists clean read thresholds test
+.PHONY: all netlists layout clean read thresholds test
 
-all: netlists
+all: netlists layout
 
 netlists: $(BLOCKS:%=$(SPICE)/%.spice)
 
@@ -74,3 +74,20 @@ $(SPICE)/read_sequencer.spice: $(RTL)/read_sequencer.json scripts/netlist_suppli
 	@mkdir -p $(SPICE)
 	@python3 scripts/netlist_supplies.py $< --cells $(CELLS)/spice/sg13g2_stdcell.spice \
 	  --top read_sequencer --ports "$(SEQUENCER_PORTS)" -o $@
+
+# Core layout, drawn by the Magic script into build/layout
+LAYOUT := build/layout
+DRAWN := column_mirror
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(DRAWN:%=$(LAYOUT)/%.mag)
+
+$(DRAWN:%=$(LAYOUT)/%.mag) &: layout/draw_core.tcl
+	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	@echo "draw $(DRAWN)"
+	@PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw_core.tcl </dev/null >$(LAYOUT).log 2>&1 || { tail $(LAYOUT).log; exit 1; }
+	@for cell in $(DRAWN); do test -s $(LAYOUT)/$$cell.mag || { echo "layout of $$cell was not drawn"; exit 1; }; done
+
+# Picture of the drawn core for the documents
+doc/core_layout.png: layout/plot_core.py $(DRAWN:%=$(LAYOUT)/%.mag)
+	python3 layout/plot_core.py $(DRAWN:%=$(LAYOUT)/%.gds) --pdk-root $(PDK_ROOT) -o $@

@@ -269,6 +269,7 @@ proc finish_cell {ports} {
         incr index
     }
     writeall force
+    gds write $::top.gds
 }
 
 # Column mirror
