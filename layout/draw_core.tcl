@@ -220,13 +220,34 @@ proc finish_cell {ports} {
     foreach tap $::taps {dict lappend reach [lindex $tap 0] tap}
 
     # Riser for every net that leaves its channel
+    # Supplies climb right of the rows, beside their taps. Other risers stand in a free
+    # column near the middle of their net's tracks, to keep the tracks short.
     set x [expr {$::x_right + 1.0}]
     set risers [dict create]
+    set used {}
     dict for {net places} $reach {
-        if {[llength $places] > 1 || [lsearch -exact $ports $net] >= 0} {
+        if {[llength $places] < 2 && [lsearch -exact $ports $net] < 0} continue
+        if {[lsearch -exact $places tap] >= 0} {
             dict set risers $net [list $x 1e9 -1e9]
             set x [expr {$x + $::pitch}]
+            continue
         }
+        set sum 0.0
+        set count 0
+        foreach tracks $::channels {
+            if {[dict exists $tracks $net]} {
+                lassign [dict get $tracks $net] y low high
+                set sum [expr {$sum + $low + $high}]
+                incr count 2
+            }
+        }
+        set column [expr {round(($sum / $count - 1.0) / $::pitch)}]
+        for {set step 0} {1} {incr step} {
+            set k [expr {$column + ($step % 2 ? -($step + 1) / 2 : $step / 2)}]
+            if {$k >= 0 && [lsearch -exact $used $k] < 0} break
+        }
+        lappend used $k
+        dict set risers $net [list [expr {1.0 + $k * $::pitch}] 1e9 -1e9]
     }
 
     # Tracks, extended to their risers
@@ -235,7 +256,8 @@ proc finish_cell {ports} {
             lassign $track y low high
             if {[dict exists $risers $net]} {
                 lassign [dict get $risers $net] riser_x bottom top
-                set high $riser_x
+                set low [expr {min($low, $riser_x)}]
+                set high [expr {max($high, $riser_x)}]
                 stack $riser_x $y 3 4
                 dict set risers $net [list $riser_x [expr {min($bottom, $y)}] [expr {max($top, $y)}]]
             }
