@@ -6,10 +6,12 @@ S {}
 E {}
 T {Read path} 0 -1500 0 0 0.6 0.6 {}
 T {Data column: clamp, mirror with three copies to A1 to A3} 0 -1100 0 0 0.3 0.3 {}
-T {Reference columns: same clamp and mirror, one copy to Bk,
-OUT2 and OUT3 tied to VDD as gate-load dummies} 0 -300 0 0 0.3 0.3 {}
-T {Integrating capacitance per comparator, I x 5 ns / 0.45 V
-at its threshold: 167, 83 and 42 fF} 1300 -1100 0 0 0.3 0.3 {}
+T {Reference columns: same clamp and mirror. Mirror k drives Bk from OUTk, and its other two
+outputs drive the spare inputs of the comparators of the same index, so that every mirror's
+OUTj always sees comparator j's load. Net REFERENCEk_COPYj is mirror k's copy j.} 0 -300 0 0 0.3 0.3 {}
+T {Integrating node per comparator: 266, 133 and 66 fF at tt
+(cap_width 18u, 6.8u and 1.14u, the last the kit's minimum MIM),
+so B sits near 0.22 V at LATCH after a 3.85 ns effective window} 1300 -1150 0 0 0.3 0.3 {}
 C {iopin.sym} 20 -1440 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 20 -1415 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 20 -1390 0 0 {name=p3 lab=VREF}
@@ -66,8 +68,8 @@ C {lab_pin.sym} 810 -60 0 0 {name=l33 sig_type=std_logic lab=DRAIN1}
 C {lab_pin.sym} 810 -20 0 0 {name=l34 sig_type=std_logic lab=VMIR}
 C {lab_pin.sym} 810 20 0 0 {name=l35 sig_type=std_logic lab=PRECHARGE}
 C {lab_pin.sym} 990 -100 0 1 {name=l36 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 990 -60 0 1 {name=l37 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 990 -20 0 1 {name=l38 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 990 -60 0 1 {name=l37 sig_type=std_logic lab=REFERENCE1_COPY2}
+C {lab_pin.sym} 990 -20 0 1 {name=l38 sig_type=std_logic lab=REFERENCE1_COPY3}
 C {bitline_clamp.sym} 500 200 0 0 {name=xclamp2}
 C {lab_pin.sym} 420 130 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 170 0 0 {name=l40 sig_type=std_logic lab=VSS}
@@ -83,9 +85,9 @@ C {lab_pin.sym} 810 150 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 810 190 0 0 {name=l49 sig_type=std_logic lab=DRAIN2}
 C {lab_pin.sym} 810 230 0 0 {name=l50 sig_type=std_logic lab=VMIR}
 C {lab_pin.sym} 810 270 0 0 {name=l51 sig_type=std_logic lab=PRECHARGE}
-C {lab_pin.sym} 990 150 0 1 {name=l52 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 990 190 0 1 {name=l53 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 990 230 0 1 {name=l54 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 990 150 0 1 {name=l52 sig_type=std_logic lab=REFERENCE2_COPY1}
+C {lab_pin.sym} 990 190 0 1 {name=l53 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 990 230 0 1 {name=l54 sig_type=std_logic lab=REFERENCE2_COPY3}
 C {bitline_clamp.sym} 500 450 0 0 {name=xclamp3}
 C {lab_pin.sym} 420 380 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 420 0 0 {name=l56 sig_type=std_logic lab=VSS}
@@ -101,36 +103,42 @@ C {lab_pin.sym} 810 400 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 810 440 0 0 {name=l65 sig_type=std_logic lab=DRAIN3}
 C {lab_pin.sym} 810 480 0 0 {name=l66 sig_type=std_logic lab=VMIR}
 C {lab_pin.sym} 810 520 0 0 {name=l67 sig_type=std_logic lab=PRECHARGE}
-C {lab_pin.sym} 990 400 0 1 {name=l68 sig_type=std_logic lab=B3}
-C {lab_pin.sym} 990 440 0 1 {name=l69 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 990 480 0 1 {name=l70 sig_type=std_logic lab=VDD}
-C {current_comparator.sym} 1400 -900 0 0 {name=xcomparator1 cap_width=16e-6}
-C {lab_pin.sym} 1310 -990 0 0 {name=l71 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1310 -950 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1310 -910 0 0 {name=l73 sig_type=std_logic lab=A1}
-C {lab_pin.sym} 1310 -870 0 0 {name=l74 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 1310 -830 0 0 {name=l75 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 1310 -790 0 0 {name=l76 sig_type=std_logic lab=LATCH}
-C {lab_pin.sym} 1490 -910 0 1 {name=l77 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 1490 -870 0 1 {name=l78 sig_type=std_logic lab=DONE1}
-C {current_comparator.sym} 1400 -600 0 0 {name=xcomparator2 cap_width=6.9e-6}
-C {lab_pin.sym} 1310 -690 0 0 {name=l79 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1310 -650 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1310 -610 0 0 {name=l81 sig_type=std_logic lab=A2}
-C {lab_pin.sym} 1310 -570 0 0 {name=l82 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 1310 -530 0 0 {name=l83 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 1310 -490 0 0 {name=l84 sig_type=std_logic lab=LATCH}
-C {lab_pin.sym} 1490 -610 0 1 {name=l85 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 1490 -570 0 1 {name=l86 sig_type=std_logic lab=DONE2}
-C {current_comparator.sym} 1400 -300 0 0 {name=xcomparator3 cap_width=2.4e-6}
-C {lab_pin.sym} 1310 -390 0 0 {name=l87 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1310 -350 0 0 {name=l88 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1310 -310 0 0 {name=l89 sig_type=std_logic lab=A3}
-C {lab_pin.sym} 1310 -270 0 0 {name=l90 sig_type=std_logic lab=B3}
-C {lab_pin.sym} 1310 -230 0 0 {name=l91 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 1310 -190 0 0 {name=l92 sig_type=std_logic lab=LATCH}
-C {lab_pin.sym} 1490 -310 0 1 {name=l93 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 1490 -270 0 1 {name=l94 sig_type=std_logic lab=DONE3}
+C {lab_pin.sym} 990 400 0 1 {name=l68 sig_type=std_logic lab=REFERENCE3_COPY1}
+C {lab_pin.sym} 990 440 0 1 {name=l69 sig_type=std_logic lab=REFERENCE3_COPY2}
+C {lab_pin.sym} 990 480 0 1 {name=l70 sig_type=std_logic lab=B3}
+C {current_comparator.sym} 1400 -900 0 0 {name=xcomparator1 cap_width=18e-6}
+C {lab_pin.sym} 1310 -990 0 0 {name=l401 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1310 -950 0 0 {name=l402 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1310 -910 0 0 {name=l403 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 1310 -870 0 0 {name=l404 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 1310 -830 0 0 {name=l405 sig_type=std_logic lab=REFERENCE2_COPY1}
+C {lab_pin.sym} 1310 -790 0 0 {name=l406 sig_type=std_logic lab=REFERENCE3_COPY1}
+C {lab_pin.sym} 1310 -750 0 0 {name=l407 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1310 -710 0 0 {name=l408 sig_type=std_logic lab=LATCH}
+C {lab_pin.sym} 1490 -910 0 1 {name=l409 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 1490 -870 0 1 {name=l410 sig_type=std_logic lab=DONE1}
+C {current_comparator.sym} 1400 -500 0 0 {name=xcomparator2 cap_width=6.8e-6}
+C {lab_pin.sym} 1310 -590 0 0 {name=l411 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1310 -550 0 0 {name=l412 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1310 -510 0 0 {name=l413 sig_type=std_logic lab=A2}
+C {lab_pin.sym} 1310 -470 0 0 {name=l414 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 1310 -430 0 0 {name=l415 sig_type=std_logic lab=REFERENCE1_COPY2}
+C {lab_pin.sym} 1310 -390 0 0 {name=l416 sig_type=std_logic lab=REFERENCE3_COPY2}
+C {lab_pin.sym} 1310 -350 0 0 {name=l417 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1310 -310 0 0 {name=l418 sig_type=std_logic lab=LATCH}
+C {lab_pin.sym} 1490 -510 0 1 {name=l419 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 1490 -470 0 1 {name=l420 sig_type=std_logic lab=DONE2}
+C {current_comparator.sym} 1400 -100 0 0 {name=xcomparator3 cap_width=1.14e-6}
+C {lab_pin.sym} 1310 -190 0 0 {name=l421 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1310 -150 0 0 {name=l422 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1310 -110 0 0 {name=l423 sig_type=std_logic lab=A3}
+C {lab_pin.sym} 1310 -70 0 0 {name=l424 sig_type=std_logic lab=B3}
+C {lab_pin.sym} 1310 -30 0 0 {name=l425 sig_type=std_logic lab=REFERENCE1_COPY3}
+C {lab_pin.sym} 1310 10 0 0 {name=l426 sig_type=std_logic lab=REFERENCE2_COPY3}
+C {lab_pin.sym} 1310 50 0 0 {name=l427 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1310 90 0 0 {name=l428 sig_type=std_logic lab=LATCH}
+C {lab_pin.sym} 1490 -110 0 1 {name=l429 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 1490 -70 0 1 {name=l430 sig_type=std_logic lab=DONE3}
 C {read_sequencer.sym} 1900 -700 0 0 {name=xsequencer}
 C {lab_pin.sym} 1800 -800 0 0 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1800 -780 0 0 {name=l96 sig_type=std_logic lab=VSS}

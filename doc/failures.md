@@ -21,9 +21,19 @@ Each failure met while building the read path, with its cause and the fix. All r
 | Mirror copies were 13 % low when HOLD fell. | bias_gen's VMIR replica (12u/1.5u) no longer matched the 8u/1.2u mirror diode, so VMIR sat 19 mV off. | The replica is an 8u/1.2u ng=2 device. |
 | Decisions took 1.1 to 1.2 ns. | A 4u/0.5u input pair has little overdrive at 0.4 to 0.6 V. | A W/L 48 input pair and 0.3u reset switches. |
 | Comparator offset was 30.7 nA sigma (0.82 %). | Small input and latch pairs. | Larger pairs give 25.7 nA (0.69 %). |
-| Comparator 1 showed a systematic offset of -0.27 uA in a block test. | The reference mirrors' spare outputs sit at VDD while the data mirror's swing, so the two gates see different Miller charge. | Open: listed in signoff/pending. |
-| At ss, 1.08 V, -40 C a block test decided wrongly with B at 0.43 V. | The PMOS input pair has too little overdrive at that input level. | Open: listed in signoff/pending with the corners. |
+| Comparator 1 showed a systematic offset of -0.27 uA in a block test. | The reference mirrors' spare outputs sit at VDD while the data mirror's swing, so the two gates see different Miller charge. | Each spare output now drives a spare input of the comparator of the same index, a replica of a data input (schematic). The offset bench has still to confirm the mean. |
+| At ss, 1.08 V, -40 C a block test decided wrongly with B at 0.43 V. | The PMOS input pair has too little overdrive at that input level. | Replaced by the rows below: frozen inputs, shift capacitors and a pre-amplifier. |
 | In the first whole read, 7 of 16 codes were wrong although every A - B at LATCH had the right sign. | D settled 10 to 80 ps after VALID rose, because the decode of T takes 0.22 to 0.29 ns and DONE reached VALID in 0.19 ns. | DONE rises through a four-stage delay and an AND, 0.44 to 0.53 ns after T settles, and still falls within two gates. |
+| At ss_cold DONE came 6.4 ns after LATCH and the access time was 26.7 ns (read bench, schematic). | The copies kept charging A and B during the decision, so the PMOS pair lost its gate drive. | Pass gates open at LATCH and dump switches take the copies to VSS, so INTEGRATE_A and INTEGRATE_B stay frozen. The comparator bench gives 1.94 ns at ss_cold and 1.58 ns at fs_cold, and the read bench at ss_cold reads 16 of 16 with LATCH to VALID at most 1.89 ns and an access time of 21.96 ns (schematic). |
+| With frozen inputs the old PMOS StrongARM did not decide within 4 ns at B = 0.45 V, ss_cold (study deck, schematic). | Its pair's channel charge lifts the frozen nodes by about 0.1 V as it fires, and all latch current flows through the starved pair. | Shift capacitors to SHIFT, about 21 % of each node, move the frozen nodes down when LATCH rises, and a dynamic pre-amplifier drives an NMOS StrongARM. |
+| A double-tail stage with PMOS release devices gave a 13 mV sigma offset in 10 samples at tt (study deck, schematic). | Its latch regenerated on its own mismatch before the pre-amplifier's outputs moved. | Not used. The second stage is an NMOS StrongARM whose inputs are the pre-amplifier's outputs. |
+| Latch devices of L = 0.13u set a 7 mV sigma offset (study deck, tt, schematic). | The kit draws a 2 nm length mismatch per device whatever its area, 1.5 % of the current factor at 0.13u. | Every device in the decision path has L of 0.3u or more. |
+| At ss_cold the bench's A - B at LATCH was 0.9 mV in place of 5 mV with B at 0.45 V (schematic). | A 0.5u transmission gate measures 267 kOhm at 0.5 V at ss, -40 C, 1.03 V, as both halves sit near their thresholds, so the node did not settle in 8 ns. | 2u halves and 12 ns of settling in the bench: A - B is 4.86 mV there. |
+| With OUT_A and OUT_B fed straight into the SR latch, decisions followed the previous T within 3 mV (study deck, tt, schematic). | The latch's input load depends on the state it holds. | Two buffer stages keep equal loads on OUT_A and OUT_B. |
+| A dummy with source and drain at VSS loaded its spare node with 4.2 fF (5.8 %) more than the input device loads A (tt, schematic). | The input pair is not fully off while LATCH is low: its tail floats near the input level. | Each dummy has its own half-size tail replica and drain reset: 76.50 fF on the spare node against 76.56 fF on A. |
+| LATCH to DONE was 2.0 to 2.1 ns at ss_cold with the four-stage DONE delay (study deck, schematic). | The delay took about 0.35 ns of it there. | Two stages of L = 0.25u: DONE still rises 0.34 ns after T at tt and 0.24 ns at ff_hot (comparator bench, schematic). |
+| The comparator bench's sign check counted a wrong decision in every case. | In ngspice's control language, > and < in let and if are file redirections. | The bench compares with gt and lt. |
+| The comparator's offset is 4.94 mV sigma at the inputs in 30 samples at tt with B at 0.22 V, 85 nA or 2.3 % of 3.75 uA against a 0.7 % budget (study deck, schematic). The old comparator gave 3.74 mV at 42 fF, about 1.1 %, in the same deck. | The shift holds the pre-amplifier in strong inversion at tt, so its gain to the second stage is about 2, and the second pair and cross NMOS reach the inputs at 0.5 mV/mV. The node's fixed 53 fF keeps B at 0.22 V at the 3.75 uA threshold. | Open. |
 
 ## Sequencer and synthesis
 
