@@ -3,7 +3,8 @@
 export PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SPICE := build/spice
-BLOCKS := bias_gen bitline_clamp column_mirror current_comparator supply_decap read_path
+BLOCKS := bias_gen bitline_clamp column_mirror current_comparator integrating_capacitors_15u \
+  integrating_capacitors_7u5 integrating_capacitors_3u75 supply_decap read_core read_path
 
 .PHONY: all netlists layout clean read thresholds test
 
@@ -20,19 +21,6 @@ $(SPICE)/%.spice: schematics/%.sch $(wildcard schematics/*.sym)
 	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/schematics' \
 	  -o $(CURDIR)/$(SPICE) -N $*.spice $(CURDIR)/$< >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
-
-# Netlist the comparator and add its capacitor parameter
-# xschem leaves instance parameters off a top-level .subckt line, so the default is copied from the symbol template.
-$(SPICE)/current_comparator.spice: schematics/current_comparator.sch $(wildcard schematics/*.sym)
-	@mkdir -p $(SPICE) $(HOME)/.xschem
-	@echo "netlist current_comparator"
-	@PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/schematics' \
-	  -o $(CURDIR)/$(SPICE) -N current_comparator.spice $(CURDIR)/$< >/dev/null
-	@default=$$(sed -n 's/^template=.*\(cap_width=[^ "]*\).*/\1/p' schematics/current_comparator.sym); \
-	  test -n "$$default" || { echo "current_comparator.sym has no cap_width default"; rm -f $@; exit 1; }; \
-	  sed -i "s/^\(\.subckt current_comparator .*[^ ]\) *$$/\1 $$default/" $@
-	@grep -q '^\.subckt current_comparator .* cap_width=' $@ || { echo "netlist of current_comparator has no cap_width"; rm -f $@; exit 1; }
 
 clean:
 	rm -rf build

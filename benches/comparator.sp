@@ -1,5 +1,6 @@
 * comparator bench: decision time and sign of one current comparator
 .include ../build/spice/current_comparator.spice
+.include ../build/spice/integrating_capacitors_3u75.spice
 .include ../build/spice/supply_decap.spice
 
 * Supply at the corner's level less the ripple's low half, through 5 Ohm
@@ -54,7 +55,9 @@ vhold hold_source 0 0
 rhold hold_source hold 50
 
 * Comparator at the 3.75 uA threshold, sequencer input loads on T and DONE
-xdut vdd 0 a b spare1 spare2 hold latch t done current_comparator cap_width=1.14e-6
+xdut vdd 0 a b spare1 spare2 hold latch t done integrate_a integrate_b integrate_spare1 integrate_spare2 shift
++ current_comparator
+xcapacitors 0 shift integrate_a integrate_b integrate_spare1 integrate_spare2 integrating_capacitors_3u75
 ct t 0 5f
 cdone done 0 5f
 * The SR latch's operating point is its metastable middle, so T starts high and the first case flips it.
@@ -64,7 +67,7 @@ cdone done 0 5f
 .csparam half={supply_level/2}
 .control
 set num_threads=1
-save v(vdd) v(latch) v(t) v(done) v(xdut.integrate_a) v(xdut.integrate_b)
+save v(vdd) v(latch) v(t) v(done) v(integrate_a) v(integrate_b)
 echo "comparator: transient of 12 cases"
 tran 10p $&tstop 0 100p
 
@@ -119,8 +122,8 @@ while k lt cases
       end
       let expected_t = expected[k]
       let before = latch_at - 50p
-      meas tran node_a find v(xdut.integrate_a) at=$&before
-      meas tran node_b find v(xdut.integrate_b) at=$&before
+      meas tran node_a find v(integrate_a) at=$&before
+      meas tran node_b find v(integrate_b) at=$&before
       let difference_mv = (node_a - node_b)*1e3
       echo "comparator: case $&number, LATCH to DONE $&delay_ns ns, T to DONE $&after_t_ns ns, T $&t_level V, expected T $&expected_t, A - B $&difference_mv mV"
       if after_t_ns lt margin

@@ -15,20 +15,24 @@ C {ipin.sym} 60 -1120 0 0 {name=p7 lab=HOLD}
 C {ipin.sym} 60 -1090 0 0 {name=p8 lab=LATCH}
 C {opin.sym} 260 -1060 0 0 {name=p9 lab=T}
 C {opin.sym} 260 -1030 0 0 {name=p10 lab=DONE}
+C {iopin.sym} 260 -1000 0 0 {name=p11 lab=INTEGRATE_A}
+C {iopin.sym} 260 -970 0 0 {name=p12 lab=INTEGRATE_B}
+C {iopin.sym} 260 -940 0 0 {name=p13 lab=INTEGRATE_SPARE1}
+C {iopin.sym} 260 -910 0 0 {name=p14 lab=INTEGRATE_SPARE2}
+C {opin.sym} 260 -880 0 0 {name=p15 lab=SHIFT}
 T {Each input has the same front end: a pass gate from the port to its integrating node, on while LATCH is low,
 a dump switch that takes the copy to VSS while LATCH is high, the integrating capacitor, a shift capacitor and a hold switch.
 The comparator weighs INTEGRATE_A against INTEGRATE_B, which stay frozen from the LATCH edge on.
 SPARE1 and SPARE2 load the reference mirrors' spare outputs exactly like a data copy, and nothing reads them.} 500 -1300 0 0 0.25 0.25 {}
-T {The instance parameter cap_width sets the width of all four integrating capacitors and, through the shift capacitors, their share.
-At tt a node holds 11.81 fF/um x cap_width + 52.9 fF, with an 8u/1.2u ng=2 copy drain on the port.
-Use 18e-6, 6.8e-6 and 1.14e-6 for the 15, 7.5 and 3.75 uA thresholds: 266, 133 and 66 fF, so B sits near 0.22 V
-at LATCH after a 3.85 ns effective window. 1.14u is the kit's minimum MIM width, and the node's devices and wires set the rest.} 500 -1120 0 0 0.25 0.25 {}
+T {The integrating and shift capacitors of the four nodes are a separate block, one for each threshold
+(integrating_capacitors_15u, _7u5 and _3u75), on the ports INTEGRATE_A to INTEGRATE_SPARE2 and SHIFT.
+At tt a node holds 52.9 fF of its own devices and wires, with a copy drain on the port.} 500 -1120 0 0 0.25 0.25 {}
 T {Sequence at LATCH rising: the PMOS pass halves open, the pre-amplifier fires, SHIFT falls and moves every frozen node
 down by about 21 % of VDD, the NMOS pass halves open, then the dump switches close. T = 1 when INTEGRATE_A is below INTEGRATE_B.} 500 -940 0 0 0.25 0.25 {}
 T {Offset at the inputs from the kit's Pelgrom figures (3.9 mV um NMOS, 2.2 mV um PMOS) and the measured share of each pair
 that reaches the inputs: input pair 1.23 mV x 0.90, second pair 5.03 mV x 0.50, cross NMOS 4.11 mV x 0.50,
 cross PMOS 3.28 mV x 0.10, together 3.45 mV sigma. A 30-sample Monte Carlo at tt with B at 0.22 V gave 4.94 mV,
-which adds the length and current-factor terms. At 66 fF and 3.85 ns that is 85 nA, 2.3 % of 3.75 uA,
+which adds the length and current-factor terms. With 66 fF at 3.75 uA and a 3.85 ns window that is 85 nA, 2.3 % of 3.75 uA,
 against a 0.7 % budget: the shift keeps the pair in strong inversion at tt, so the pre-amplifier's gain to the second stage is about 2.} 500 -840 0 0 0.25 0.25 {}
 T {Front ends: A and B from the copies, SPARE1 and SPARE2 from the reference mirrors' spare outputs} 40 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=MA_PASS_N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -65,23 +69,6 @@ C {lab_pin.sym} 1120 -400 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {Hold switch, full VDD on the gate.
 W = 1u holds 22 uA within 25 mV
 at ss, -40 C, 1.03 V.} 1040 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -400 0 0 {name=CA model=cap_cmim w='cap_width' l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -430 0 0 {name=l17 sig_type=std_logic lab=INTEGRATE_A}
-C {lab_pin.sym} 1400 -370 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {Integrating capacitor, kit MIM,
-width from the instance parameter} 1340 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 -400 0 0 {name=CA_WIRE model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 -430 0 0 {name=l19 sig_type=std_logic lab=INTEGRATE_A}
-C {lab_pin.sym} 1700 -370 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {Wire load estimate, 6 fF} 1640 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 -400 0 0 {name=CA_SHIFT model=cap_cmim w='(cap_width+4e-6)*0.3' l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 -430 0 0 {name=l21 sig_type=std_logic lab=INTEGRATE_A}
-C {lab_pin.sym} 2000 -370 0 0 {name=l22 sig_type=std_logic lab=SHIFT}
-T {Shift capacitor, about 21 % of the node.
-The 4u term stands for the node's fixed
-53 fF, so the share holds at every threshold.
-It keeps the pair's gate drive with B at
-0.45 V at ss, -40 C, 1.03 V.} 1940 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -400 0 0 {name=MB_PASS_N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -430 0 1 {name=l23 sig_type=std_logic lab=B}
 C {lab_pin.sym} 2280 -400 0 0 {name=l24 sig_type=std_logic lab=LATCH_LATE}
@@ -103,15 +90,6 @@ C {lab_pin.sym} 3220 -430 0 1 {name=l35 sig_type=std_logic lab=INTEGRATE_B}
 C {lab_pin.sym} 3180 -400 0 0 {name=l36 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 3220 -370 0 1 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3220 -400 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 3500 -400 0 0 {name=CB model=cap_cmim w='cap_width' l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3500 -430 0 0 {name=l39 sig_type=std_logic lab=INTEGRATE_B}
-C {lab_pin.sym} 3500 -370 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 3800 -400 0 0 {name=CB_WIRE model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3800 -430 0 0 {name=l41 sig_type=std_logic lab=INTEGRATE_B}
-C {lab_pin.sym} 3800 -370 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 4100 -400 0 0 {name=CB_SHIFT model=cap_cmim w='(cap_width+4e-6)*0.3' l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4100 -430 0 0 {name=l43 sig_type=std_logic lab=INTEGRATE_B}
-C {lab_pin.sym} 4100 -370 0 0 {name=l44 sig_type=std_logic lab=SHIFT}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 20 0 0 {name=MSPARE1_PASS_N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -10 0 1 {name=l45 sig_type=std_logic lab=SPARE1}
 C {lab_pin.sym} 180 20 0 0 {name=l46 sig_type=std_logic lab=LATCH_LATE}
@@ -133,15 +111,6 @@ C {lab_pin.sym} 1120 -10 0 1 {name=l57 sig_type=std_logic lab=INTEGRATE_SPARE1}
 C {lab_pin.sym} 1080 20 0 0 {name=l58 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 1120 50 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 20 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1400 20 0 0 {name=CSPARE1 model=cap_cmim w='cap_width' l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -10 0 0 {name=l61 sig_type=std_logic lab=INTEGRATE_SPARE1}
-C {lab_pin.sym} 1400 50 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1700 20 0 0 {name=CSPARE1_WIRE model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 -10 0 0 {name=l63 sig_type=std_logic lab=INTEGRATE_SPARE1}
-C {lab_pin.sym} 1700 50 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2000 20 0 0 {name=CSPARE1_SHIFT model=cap_cmim w='(cap_width+4e-6)*0.3' l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 -10 0 0 {name=l65 sig_type=std_logic lab=INTEGRATE_SPARE1}
-C {lab_pin.sym} 2000 50 0 0 {name=l66 sig_type=std_logic lab=SHIFT}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 20 0 0 {name=MSPARE2_PASS_N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -10 0 1 {name=l67 sig_type=std_logic lab=SPARE2}
 C {lab_pin.sym} 2280 20 0 0 {name=l68 sig_type=std_logic lab=LATCH_LATE}
@@ -163,15 +132,6 @@ C {lab_pin.sym} 3220 -10 0 1 {name=l79 sig_type=std_logic lab=INTEGRATE_SPARE2}
 C {lab_pin.sym} 3180 20 0 0 {name=l80 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 3220 50 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3220 20 0 1 {name=l82 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 3500 20 0 0 {name=CSPARE2 model=cap_cmim w='cap_width' l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3500 -10 0 0 {name=l83 sig_type=std_logic lab=INTEGRATE_SPARE2}
-C {lab_pin.sym} 3500 50 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 3800 20 0 0 {name=CSPARE2_WIRE model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3800 -10 0 0 {name=l85 sig_type=std_logic lab=INTEGRATE_SPARE2}
-C {lab_pin.sym} 3800 50 0 0 {name=l86 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 4100 20 0 0 {name=CSPARE2_SHIFT model=cap_cmim w='(cap_width+4e-6)*0.3' l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4100 -10 0 0 {name=l87 sig_type=std_logic lab=INTEGRATE_SPARE2}
-C {lab_pin.sym} 4100 50 0 0 {name=l88 sig_type=std_logic lab=SHIFT}
 T {Spare inputs' dummy input devices} 40 440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 560 0 0 {name=MSPARE1_DUMMY l=0.4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 530 0 1 {name=l89 sig_type=std_logic lab=DUMMY_TAIL_SPARE1}
@@ -183,7 +143,7 @@ W and L, gate on the spare node, its own
 tail replica and drain reset, so it sits
 in the pair's state while LATCH is low.
 The spare node measures 76.50 fF against
-76.56 fF on A at tt with cap_width 2u.} 140 610 0 0 0.2 0.2 {}
+76.56 fF on A at tt with a 2u x 6u integrating capacitor.} 140 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 560 0 0 {name=MSPARE1_DUMMY_RESET l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 530 0 1 {name=l93 sig_type=std_logic lab=DUMMY_SPARE1}
 C {lab_pin.sym} 480 560 0 0 {name=l94 sig_type=std_logic lab=LATCH_LATE}
