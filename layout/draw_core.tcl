@@ -75,6 +75,7 @@ proc begin_cell {name} {
     set ::taps {}
     set ::x_right 0
     set ::y_next 0
+    set ::capacitor_rows 0
 }
 
 # Straps of one row's terminals to the tracks of the channel above it
@@ -166,6 +167,7 @@ proc device_row {kind items {body ""}} {
 
 # Row of MIM capacitors: each item is {name width length top bottom}
 proc capacitor_row {items} {
+    set ::capacitor_rows 1
     set y_base [expr {$::y_next + 1.0}]
     set x 1.0
     set top $y_base
@@ -221,13 +223,14 @@ proc finish_cell {ports} {
 
     # Riser for every net that leaves its channel
     # Supplies climb right of the rows, beside their taps. Other risers stand in a free
-    # column near the middle of their net's tracks, to keep the tracks short.
+    # column near the middle of their net's tracks, to keep the tracks short, except in a
+    # cell with capacitor rows, whose Metal4 plate straps leave no free column.
     set x [expr {$::x_right + 1.0}]
     set risers [dict create]
     set used {}
     dict for {net places} $reach {
         if {[llength $places] < 2 && [lsearch -exact $ports $net] < 0} continue
-        if {[lsearch -exact $places tap] >= 0} {
+        if {[lsearch -exact $places tap] >= 0 || $::capacitor_rows} {
             dict set risers $net [list $x 1e9 -1e9]
             set x [expr {$x + $::pitch}]
             continue
@@ -321,3 +324,92 @@ device_row pmos [list \
     {inverter_p sg13_lv_pmos 2.0 0.13 PRECHARGE_B PRECHARGE VDD} \
 ]
 finish_cell {VDD VSS DRAIN VMIR PRECHARGE OUT1 OUT2 OUT3}
+
+# Integrating capacitor arrays
+# One column a node, in the order SPARE1 A B SPARE2, every column the same stack of units and
+# the same wiring, so the four nodes see equal capacitance: A and B each sit between two
+# other nodes. TopMetal1 down each column joins its top plates, Metal5 across each row joins
+# the bottom plates to VSS (integrating units) or SHIFT (shift units).
+proc capacitor_array {name main shift} {
+    begin_cell $name
+    set units {}
+    foreach {size bottom} [list $main VSS $shift SHIFT] {
+        lassign $size w l count
+        for {set k 0} {$k < $count} {incr k} {lappend units [list $w $l $bottom]}
+    }
+
+    # Unit cells and their shapes
+    set column_width 0
+    set stack {}
+    foreach unit $units {
+        lassign $unit w l bottom
+        set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
+        load $cell
+        select top cell
+        lassign [box values] bx0 by0 bx1 by1
+        load $::top
+        lappend stack [list $cell $bx0 $by0 $bx1 $by1 $bottom]
+        set column_width [expr {max($column_width, $bx1 - $bx0)}]
+    }
+    set pitch [expr {$column_width + 3.0}]
+
+    # Columns of units, bottom plates joined along each row
+    set nodes {SPARE1 A B SPARE2}
+    set x_first 4.0
+    set x_last [expr {$x_first + 3 * $pitch}]
+    set y 0.0
+    set rows {}
+    foreach item $stack {
+        lassign $item cell bx0 by0 bx1 by1 bottom
+        set y_center [expr {$y - $by0}]
+        foreach node $nodes k {0 1 2 3} {
+            set x [expr {$x_first + $k * $pitch}]
+            getcell $cell child 0um 0um parent ${x}um ${y_center}um
+            identify [string tolower ${node}]_[llength $rows]
+        }
+        rect metal5 0.0 [expr {$y_center - 0.5}] $x_last [expr {$y_center + 0.5}]
+        lappend rows [list $bottom $y_center]
+        set y [expr {$y_center + $by1 + 1.5}]
+    }
+
+    # Top plates up each column to a Metal4 landing
+    set land_y [expr {$y + 1.5}]
+    foreach node $nodes k {0 1 2 3} {
+        set x [expr {$x_first + $k * $pitch}]
+        rect metal6 [expr {$x - 0.85}] 0 [expr {$x + 0.85}] [expr {$land_y + 0.85}]
+        square via5 $x $land_y 0.62
+        square metal5 $x $land_y 1.0
+        square via4 $x $land_y $::wire
+        square metal4 $x $land_y 1.0
+        box ${x}um ${land_y}um ${x}um ${land_y}um
+        label INTEGRATE_$node c metal4
+    }
+
+    # Bottom-plate rows to VSS and SHIFT on the left
+    foreach net {VSS SHIFT} x [list 0.5 1.5] {
+        set low 1e9
+        set high -1e9
+        foreach row $rows {
+            lassign $row bottom y_center
+            if {$bottom ne $net} continue
+            square via4 $x $y_center $::wire
+            set low [expr {min($low, $y_center)}]
+            set high [expr {max($high, $y_center)}]
+        }
+        vertical metal4 $x $low $land_y
+        box ${x}um ${land_y}um ${x}um ${land_y}um
+        label $net c metal4
+    }
+
+    set index 1
+    foreach net {VSS SHIFT INTEGRATE_A INTEGRATE_B INTEGRATE_SPARE1 INTEGRATE_SPARE2} {
+        findlabel $net
+        port make $index
+        incr index
+    }
+    writeall force
+    gds write $::top.gds
+}
+capacitor_array integrating_capacitors_15u {9.0 6.0 2} {3.3 6.0 2}
+capacitor_array integrating_capacitors_7u5 {3.4 6.0 2} {2.0 4.86 2}
+capacitor_array integrating_capacitors_3u75 {2.0 3.42 1} {2.0 4.63 1}
