@@ -37,6 +37,14 @@ $(SPICE)/current_comparator.spice: schematics/current_comparator.sch $(wildcard 
 clean:
 	rm -rf build
 
+# Ripple waveforms of the ripple bench
+# The output is committed beside its generator, and a test checks that it is current.
+.PHONY: ripple_waveforms
+all: ripple_waveforms
+ripple_waveforms: benches/ripple_pwl.inc
+benches/ripple_pwl.inc: scripts/ripple_pwl.py benches/read_plan.inc benches/fixture.inc
+	@python3 scripts/ripple_pwl.py -o $@
+
 # Read bench at tt, with each read's code and access time
 READ_RUN := build/signoff/nukta_sense.sim.read/spec/read/tt
 read: all

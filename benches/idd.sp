@@ -2,12 +2,13 @@
 .include ../build/spice/read_path.spice
 .include ../build/spice/read_sequencer.spice
 .include array.spice
+vsupply supply 0 {vdd}
 
-* Row 1 holds the 10 kOhm cell and is read every time
-.param ripple_amp=0 ripple_phase=0
-.param r1=10k reads=4
+* Row 1 holds the 10 kOhm cell and is read every 50 ns
+.param r1=10k reads=4 tread=50n
 .include single_row.inc
 .include fixture.inc
+.include dut_read_path.inc
 
 * Sequencer twin for its share of the current
 * The twin shares the clock and controls and reads T and DONE inside the read path, so it
@@ -29,12 +30,18 @@ set num_threads=1
 save v(supply) v(vdd) i(vtwin)
 echo "idd: transient of four reads of 10 kOhm"
 tran 20p $&tstop 0 100p
-let supply_current = (v(supply) - v(vdd)) / 5
-meas tran idd_average avg supply_current from=$&from_time to=$&to_time
-meas tran sequencer_average avg i(vtwin) from=$&from_time to=$&to_time
-let idd_ua = idd_average * 1e6
-let sequencer_ua = -sequencer_average * 1e6
-echo "idd_ua = $&idd_ua"
-echo "sequencer_ua = $&sequencer_ua"
+* A transient that stopped early gives no figure
+let reached = time[length(time) - 1]
+if reached < to_time - 1p
+  echo "idd: the transient stopped at $&reached s, before $&to_time s"
+else
+  let supply_current = (v(supply) - v(vdd)) / 5
+  meas tran idd_average avg supply_current from=$&from_time to=$&to_time
+  meas tran sequencer_average avg i(vtwin) from=$&from_time to=$&to_time
+  let idd_ua = idd_average * 1e6
+  let sequencer_ua = -sequencer_average * 1e6
+  echo "idd_ua = $&idd_ua"
+  echo "sequencer_ua = $&sequencer_ua"
+end
 .endc
 .end

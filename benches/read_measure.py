@@ -11,8 +11,10 @@ VREF = 0.2
 ROWS = 16
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+# The decks write the integrating nodes chosen in benches/probes.inc as a1 to b3.
 SIGNALS = ("vdd", "se", "latch", "valid", "d0", "d1", "bl",
            "a1", "b1", "a2", "b2", "a3", "b3")
+TIMING = ("tfirst", "tread", "reads")
 
 
 class MeasureError(Exception):
@@ -35,8 +37,8 @@ def expected_code(resistance):
     return sum(current_ua < threshold for threshold in THRESHOLDS_UA)
 
 
-def read_plan(deck_path):
-    """Row resistances r1 to r16 from the deck that ran, in read order."""
+def deck_params(deck_path):
+    """Plain numeric .param values of the deck that ran."""
     try:
         with open(deck_path) as deck:
             text = deck.read()
@@ -46,12 +48,35 @@ def read_plan(deck_path):
     for line in text.splitlines():
         if not line.lower().startswith(".param"):
             continue
-        for name, value in re.findall(r"\b(r\d+)\s*=\s*([^\s{}]+)", line, re.IGNORECASE):
-            values[name.lower()] = spice_number(value)
+        for name, value in re.findall(r"\b(\w+)\s*=\s*([^\s{}]+)", line):
+            if re.fullmatch(r"r\d+|" + "|".join(TIMING), name, re.IGNORECASE):
+                values[name.lower()] = spice_number(value)
+    return values
+
+
+def read_plan(deck_path):
+    """Row resistances r1 to r16 from the deck that ran, in read order."""
+    values = deck_params(deck_path)
     missing = [f"r{k}" for k in range(1, ROWS + 1) if f"r{k}" not in values]
     if missing:
         raise MeasureError(f"the deck sets no {', '.join(missing)}")
     return [values[f"r{k}"] for k in range(1, ROWS + 1)]
+
+
+def planned_stop(deck_path):
+    """End of the transient that the deck asked for, tfirst + reads x tread."""
+    values = deck_params(deck_path)
+    missing = [name for name in TIMING if name not in values]
+    if missing:
+        raise MeasureError(f"the deck sets no {', '.join(missing)}")
+    return values["tfirst"] + values["reads"] * values["tread"]
+
+
+def check_complete(waves, stop):
+    """Refuse a transient that ended before its planned stop."""
+    reached = waves["time"][-1]
+    if reached < stop - 1e-12:
+        raise MeasureError(f"the transient stopped at {reached * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
 
 
 def load_waveforms(path):
@@ -98,7 +123,9 @@ def logic_crossings(waves, name, rising):
 def measure_reads(waves, resistances):
     """Code, access time, A - B and bitline error of every read."""
     time = waves["time"]
+    # SE keeps pulsing, so the rise that would start the next read can fall on the last point.
     starts = logic_crossings(waves, "se", True)
+    starts = starts[starts < time[-1] - 1e-9]
     if len(starts) != len(resistances):
         raise MeasureError(f"{len(starts)} SE rises for {len(resistances)} planned reads")
     ends = list(starts[1:]) + [time[-1]]
@@ -114,6 +141,7 @@ def measure_reads(waves, resistances):
             continue
         latch = latch[0]
         result["latch_ns"] = (latch - start) * 1e9
+        result["latch_valid_ns"] = None
         for k in (1, 2, 3):
             difference = value_at(time, waves[f"a{k}"] - waves[f"b{k}"], latch)
             result[f"ab{k}_mv"] = difference * 1e3
@@ -125,6 +153,7 @@ def measure_reads(waves, resistances):
             bits = [value_at(time, waves[name], instant) > half for name in ("d1", "d0")]
             result["code"] = 2 * bits[0] + bits[1]
             result["access_ns"] = (instant - start) * 1e9
+            result["latch_valid_ns"] = (instant - latch) * 1e9
         reads.append(result)
     return reads
 
@@ -137,6 +166,7 @@ def summary(reads):
         figures["bitline_error_mv"] = max(errors)
     if all(read["access_ns"] is not None for read in reads):
         figures["access_ns"] = max(read["access_ns"] for read in reads)
+        figures["latch_valid_ns"] = max(read["latch_valid_ns"] for read in reads)
     return figures
 
 
@@ -148,12 +178,13 @@ def report(reads, figures, out=sys.stdout):
         if read["code"] is not None:
             print(f"{tag}_code = {read['code']}", file=out)
             print(f"{tag}_access_ns = {read['access_ns']:.4f}", file=out)
+            print(f"{tag}_latch_valid_ns = {read['latch_valid_ns']:.4f}", file=out)
         for k in (1, 2, 3):
             if f"ab{k}_mv" in read:
                 print(f"{tag}_ab{k}_mv = {read[f'ab{k}_mv']:.3f}", file=out)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}", file=out)
-    missing = [name for name in ("bitline_error_mv", "access_ns") if name not in figures]
+    missing = [name for name in ("bitline_error_mv", "access_ns", "latch_valid_ns") if name not in figures]
     for name in missing:
         print(f"# {name} not measured: a read gave no LATCH or VALID edge", file=out)
 
@@ -161,8 +192,10 @@ def report(reads, figures, out=sys.stdout):
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        resistances = read_plan(os.path.join(folder, "run.sp"))
+        deck = os.path.join(folder, "run.sp")
+        resistances = read_plan(deck)
         waves = load_waveforms(os.path.join(folder, "read.txt"))
+        check_complete(waves, planned_stop(deck))
         reads = measure_reads(waves, resistances)
     except MeasureError as error:
         print(f"read_measure: {error}", file=sys.stderr)

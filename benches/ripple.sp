@@ -1,19 +1,16 @@
-* ripple bench: 16 reads with 100 mVpp 50 MHz supply ripple
+* ripple bench: 16 reads with 100 mVpp 50 MHz square supply ripple
 .include ../build/spice/read_path.spice
 .include ../build/spice/read_sequencer.spice
 .include array.spice
-* ripple_phase comes from the sign-off configuration
-.param ripple_amp=0.1
+* Supply with ripple at the phase ripple_phase from the sign-off configuration
+.include ripple_pwl.inc
+.csparam ripple_degrees={ripple_phase}
+.control
+echo "ripple: phase $&ripple_degrees degrees"
+.endc
 .include read_plan.inc
 .include fixture.inc
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(vdd) v(se) v(xdut.latch) v(valid) v(d0) v(d1) v(bl) v(xdut.a1) v(xdut.b1) v(xdut.a2) v(xdut.b2) v(xdut.a3) v(xdut.b3)
-echo "ripple: transient of 16 reads"
-tran 20p $&tstop 0 100p
-wrdata read.txt v(vdd) v(se) v(xdut.latch) v(valid) v(d0) v(d1) v(bl) v(xdut.a1) v(xdut.b1) v(xdut.a2) v(xdut.b2) v(xdut.a3) v(xdut.b3)
-.endc
+.include dut_read_path.inc
+.include probes.inc
+.include read_run.inc
 .end

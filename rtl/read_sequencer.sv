@@ -5,7 +5,7 @@ module read_sequencer #(
     parameter int HOLD_CYCLES = 2,
     parameter int LATCH_CYCLES = 3,
     parameter int WLEN_CYCLES = 4,
-    parameter int READ_CYCLES = 10,
+    parameter int READ_CYCLES = 6,
     parameter int RESET_WAIT = 20
 ) (
     input  logic       CLK,

@@ -85,9 +85,12 @@ def test_known_reads():
     assert reads[0]["ab1_mv"] == pytest.approx(10.0, abs=0.01)
     assert reads[0]["ab3_mv"] == pytest.approx(30.0, abs=0.01)
     assert reads[1]["bitline_error_mv"] == pytest.approx(7.0, abs=0.01)
+    assert reads[0]["latch_valid_ns"] == pytest.approx(1.6, abs=0.01)
+    assert reads[1]["latch_valid_ns"] == pytest.approx(2.9, abs=0.01)
     figures = rm.summary(reads)
     assert figures["correct_reads"] == 2
     assert figures["access_ns"] == pytest.approx(22.5, abs=0.01)
+    assert figures["latch_valid_ns"] == pytest.approx(2.9, abs=0.01)
     assert figures["bitline_error_mv"] == pytest.approx(7.0, abs=0.01)
 
 
@@ -96,6 +99,7 @@ def test_worst_in_both_orders():
     swapped = rm.summary(rm.measure_reads(two_reads(access=(22.5e-9, 21.2e-9), errors_mv=(7.0, 3.0)),
                                           [40e3, 20e3]))
     assert swapped["access_ns"] == pytest.approx(22.5, abs=0.01)
+    assert swapped["latch_valid_ns"] == pytest.approx(2.9, abs=0.01)
     assert swapped["bitline_error_mv"] == pytest.approx(7.0, abs=0.01)
 
 
@@ -143,3 +147,55 @@ def test_bad_inputs_fail(tmp_path):
         rm.read_plan(tmp_path / "run.sp")
     with pytest.raises(rm.MeasureError):
         rm.measure_reads(waves, [40e3, 20e3, 10e3])
+
+
+def test_swapped_latch_and_valid():
+    print("catching LATCH and VALID swapped")
+    waves = two_reads()
+    waves["latch"], waves["valid"] = waves["valid"], waves["latch"]
+    reads = rm.measure_reads(waves, [40e3, 20e3])
+    assert all(read["latch_valid_ns"] is None for read in reads)
+    figures = rm.summary(reads)
+    assert "latch_valid_ns" not in figures and "access_ns" not in figures
+
+
+def deck_with_plan(path, tread="50n", reads=2):
+    params = " ".join(f"r{k}=20k" for k in range(1, 17))
+    path.write_text(f"* deck\n.param {params}\n.param reads={reads} tread={tread}\n.param tclk=5n tfirst=0.3n\n.end\n")
+
+
+def test_planned_stop(tmp_path):
+    print("computing the planned stop from the deck")
+    deck_with_plan(tmp_path / "run.sp")
+    assert rm.planned_stop(tmp_path / "run.sp") == pytest.approx(100.3e-9)
+    (tmp_path / "bare.sp").write_text("* deck\n.param r1=20k\n.end\n")
+    with pytest.raises(rm.MeasureError):
+        rm.planned_stop(tmp_path / "bare.sp")
+
+
+def test_stopped_transient_prints_nothing(tmp_path, capsys):
+    print("refusing a transient that stopped early, or a read short of the plan")
+    waves = two_reads()
+    deck_with_plan(tmp_path / "run.sp", reads=2)
+    write_table(tmp_path / "read.txt", waves)
+    with pytest.raises(rm.MeasureError):
+        rm.check_complete(rm.load_waveforms(tmp_path / "read.txt"), rm.planned_stop(tmp_path / "run.sp"))
+    assert rm.main(["read_measure", str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out
+    # Complete in time but one SE rise short of 16 planned reads
+    deck_with_plan(tmp_path / "run.sp", tread="49.85n")
+    assert rm.main(["read_measure", str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_se_rise_at_the_end_is_ignored():
+    print("ignoring an SE rise on the last nanosecond of the table")
+    waves = two_reads()
+    cut = waves["time"] <= 100.3e-9 - 0.4e-9
+    extended = {name: value[cut] for name, value in waves.items()}
+    tail = np.arange(extended["time"][-1] + STEP, 100.3e-9, STEP)
+    for name, value in extended.items():
+        fill = tail if name == "time" else np.full_like(tail, value[-1])
+        extended[name] = np.concatenate([value, fill])
+    extended["se"][-5:] = VDD
+    assert len(rm.measure_reads(extended, [40e3, 20e3])) == 2

@@ -36,11 +36,11 @@ Each failure met while building the read path, with its cause and the fix. All r
 
 | Failure | Cause | Fix |
 |---|---|---|
-| Ten reads took 5.9 core-minutes, over the 5 allowed for sixteen. | The 644-transistor sequencer and the clock's PULSE breakpoints forced about 14 time points a nanosecond. | A smooth clock with no breakpoints (now with 100 ps edges, see below), KLU and trtol 15, and a reset wait of 20 cycles in place of 32. |
-| Runs stopped with 'timestep too small' at node vdd, at clock edges and StrongARM decisions, in 9 of 30 offset samples. | The supply node behind 5 Ohm had only device capacitance, and the Newton iteration failed to settle there. | A 50 pF supply_decap block, and vntol 50 uV, abstol 10 pA and rshunt 1e11 in the read fixture. The read bench then runs through, but 4 to 6 of 30 offset samples still stop 0.3 to 0.4 ns after LATCH rises, while comparator 3 regenerates from near balance. Open: listed in signoff/pending. |
+| Ten reads took 5.9 core-minutes, over the 5 allowed for sixteen. | The 644-transistor sequencer and the clock's PULSE breakpoints forced about 14 time points a nanosecond. | A smooth clock with no breakpoints, KLU and trtol 15, and a reset wait of 20 cycles in place of 32. The smooth clock and trtol 15 stepped over edges and were removed (see the last table). |
+| Runs stopped with 'timestep too small' at node vdd, at clock edges and StrongARM decisions, in 9 of 30 offset samples. | The supply node behind 5 Ohm had only device capacitance, and the Newton iteration failed to settle there. | A 50 pF supply_decap block, and vntol 50 uV, abstol 10 pA and rshunt 1e11 in the read fixture (since removed, see the last table). The read bench then runs through, but 4 to 6 of 30 offset samples still stop 0.3 to 0.4 ns after LATCH rises, while comparator 3 regenerates from near balance. Open: listed in signoff/pending. |
 | Under supply ripple at ff_hot, one 18 kOhm read of the 16 gave code 0 at three of the four phases, in a full run with 50 ps clock edges. In the run on 156b6c8, 270 degrees gave 14 of 16, 90 degrees gave 16, and 0 and 180 degrees stopped with 'timestep too small'. | Comparator 1 decided wrongly with A1 - B1 at -75 mV, so a ripple edge during its decision upset the StrongARM; the stepped ripple origin put an edge there. | Open: listed in signoff/pending. |
 | Access time reached 26.7 ns at ss_cold and 26.3 ns at fs_cold. | The cold corners slow the StrongARM decision, the DONE delay and the logic after LATCH at 19.7 ns. | Open: listed in signoff/pending. |
-| The offset search drifted away from the trip point in some samples. | The first read after reset draws about 1 % more current than later reads. | The search makes a warm-up read first and does not use it. |
+| The offset search drifted away from the trip point in some samples. | The first read after reset draws about 1 % more current than later reads. | The search made a warm-up read first and did not use it. This hid the first read after reset and was removed (see the last table). |
 | A sample whose transient had stopped still printed an offset. | A failed measure keeps its old value. | The search checks after every stop that the transient reached it, and prints no figure otherwise. |
 
 ## Attempts on the offset bench's 'timestep too small'
@@ -61,3 +61,15 @@ Each attempt ran the 30 fixed-seed samples of the offset bench at tt, or the fai
 | MIM and rppd replaced by ideal elements (a test copy only) | no change |
 
 Every stop fell 0.1 to 0.5 ns after a clock edge, while the flip-flops and what they drive switched, and most after the edge that raises LATCH. A maximum step of 50 or 70 ps in place of 100 ps also ran through each failing read and ripple deck that was tried, at 1.4 to 2 times the CPU time.
+
+## Transient accuracy, ripple and offset search
+
+These runs are on the schematic, with `signoff sim signoff/nukta_sense.toml BENCH --corner CORNER` on the benches as they are now.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| At ff_hot the read bench stopped with 'timestep too small' at 217.5 ns, and at every corner the transient stepped over clock edges and StrongARM regenerations. | trtol 15, vntol 50 uV, abstol 10 pA, rshunt 1e11, and a tanh clock and supply that placed no breakpoints. | ngspice's default tolerances (KLU kept), a PULSE clock with 100 ps edges through 50 Ohm, and PULSE or PWL edges on every other input. The read bench then runs to its end at tt, ff_hot and ss_cold with 16 of 16 codes, and the ripple bench at ff_hot. |
+| With the default tolerances the 16-read transient took 714 s of CPU at tt with reads every 50 ns, over the 360 s allowed. | About 13 time points a nanosecond at 12 ms of model evaluation each; most of it is the sequencer's flip-flops at every CLK edge. | READ_CYCLES 6, so the read bench reads every 30 ns: 493 s at tt, 448 s at ff_hot and 393 s at ss_cold, with access times within 0.04 ns of the 50 ns reads at tt. Open: still over 360 s. |
+| The ripple bench stepped the supply by 100 mV in zero time where the stepped ripple origin met an edge, and no ripple edge fell in the first nanosecond after LATCH. | The ripple origin moved by floor() on a 1.25 ns grid that 0 and 180 or 90 and 270 degrees shared. | A PWL per phase from scripts/ripple_pwl.py with 200 ps edges at all times and the origin moved only on a plateau. Each near-threshold read gets one edge between the CLK edge that raises LATCH and 1.4 ns after it, in 0.2 ns steps, so each comparator meets every offset over the four phases. |
+| A read run that stopped early could still give read figures. | The measurement only counted SE rises against the plan. | read_measure.py refuses a transient that ended before tfirst + reads x tread. |
+| The offset search hid the first read after reset and bracketed the trip point to 0.19 uA at worst. | A warm-up read was discarded, and the search widened by 3 % steps and bisected only a few times. | Every read counts. A secant step on A - B at LATCH, outward steps and bisection end with a bracket of at most 0.02 uA, and read 0 is repeated if it bounds the bracket. At tt, 5 reads bracket the trip to 0.0042 uA (offset -0.043 uA). |
