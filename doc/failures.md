@@ -68,8 +68,8 @@ These runs are on the schematic, with `signoff sim signoff/nukta_sense.toml BENC
 
 | Failure | Cause | Fix |
 |---|---|---|
-| At ff_hot the read bench stopped with 'timestep too small' at 217.5 ns, and at every corner the transient stepped over clock edges and StrongARM regenerations. | trtol 15, vntol 50 uV, abstol 10 pA, rshunt 1e11, and a tanh clock and supply that placed no breakpoints. | ngspice's default tolerances (KLU kept), a PULSE clock with 100 ps edges through 50 Ohm, and PULSE or PWL edges on every other input. The read bench then runs to its end at tt, ff_hot and ss_cold with 16 of 16 codes, and the ripple bench at ff_hot. |
-| With the default tolerances the 16-read transient took 714 s of CPU at tt with reads every 50 ns, over the 360 s allowed. | About 13 time points a nanosecond at 12 ms of model evaluation each; most of it is the sequencer's flip-flops at every CLK edge. | READ_CYCLES 6, so the read bench reads every 30 ns: 493 s at tt, 448 s at ff_hot and 393 s at ss_cold, with access times within 0.04 ns of the 50 ns reads at tt. Open: still over 360 s. |
+| At ff_hot the read bench stopped with 'timestep too small' at 217.5 ns, and at every corner the transient stepped over clock edges and StrongARM regenerations. | trtol 15, vntol 50 uV, abstol 10 pA, rshunt 1e11, and a tanh clock and supply that placed no breakpoints. | ngspice's default tolerances (KLU kept), a PULSE clock with 100 ps edges through 50 Ohm, and PULSE or PWL edges on every other input. The read bench then runs to its end at all five corners with 16 of 16 codes, and the ripple bench at every phase of tt, ff_hot and ss_cold. |
+| With the default tolerances the 16-read transient took 714 s of CPU at tt with reads every 50 ns, over the 360 s allowed. | About 13 time points a nanosecond at 12 ms of model evaluation each; most of it is the sequencer's flip-flops at every CLK edge. | READ_CYCLES 6, so the read bench reads every 30 ns: 393 to 493 s over the five corners (493 s at tt), with access times within 0.04 ns of the 50 ns reads at tt. Open: still over 360 s. |
 | The ripple bench stepped the supply by 100 mV in zero time where the stepped ripple origin met an edge, and no ripple edge fell in the first nanosecond after LATCH. | The ripple origin moved by floor() on a 1.25 ns grid that 0 and 180 or 90 and 270 degrees shared. | A PWL per phase from scripts/ripple_pwl.py with 200 ps edges at all times and the origin moved only on a plateau. Each near-threshold read gets one edge between the CLK edge that raises LATCH and 1.4 ns after it, in 0.2 ns steps, so each comparator meets every offset over the four phases. |
 | A read run that stopped early could still give read figures. | The measurement only counted SE rises against the plan. | read_measure.py refuses a transient that ended before tfirst + reads x tread. |
 | At ff_hot with the ripple at 180 and 270 degrees, read_measure.py counted 17 SE rises for 16 reads and gave no figure. | SE keeps pulsing, and the rise that would start a 17th read falls on the last time point, where the rippled half supply is low. | SE rises in the last nanosecond of the table are ignored. |
