@@ -76,14 +76,23 @@ proc begin_cell {name} {
     set ::x_right 0
     set ::y_next 0
     set ::capacitor_rows 0
+    set ::pairs {}
 }
 
 # Straps of one row's terminals to the tracks of the channel above it
+# The two nets of a matched pair take neighbouring tracks of the same span, so that their
+# wiring adds the same capacitance.
 proc channel {terminals y_bottom} {
     set nets {}
     foreach terminal $terminals {
         set net [lindex $terminal 0]
-        if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+        if {[lsearch -exact $nets $net] >= 0} continue
+        lappend nets $net
+        set partner [partner $net]
+        if {$partner ne "" && [lsearch -exact $nets $partner] < 0 &&
+            [lsearch -index 0 -exact $terminals $partner] >= 0} {
+            lappend nets $partner
+        }
     }
     set tracks [dict create]
     set k 0
@@ -102,8 +111,25 @@ proc channel {terminals y_bottom} {
         }
         dict set tracks $net [list $track_y [expr {min($low, $x)}] [expr {max($high, $x)}]]
     }
+    foreach net $nets {
+        set partner [partner $net]
+        if {$partner eq "" || ![dict exists $tracks $partner]} continue
+        lassign [dict get $tracks $net] y low high
+        lassign [dict get $tracks $partner] partner_y partner_low partner_high
+        dict set tracks $net [list $y [expr {min($low, $partner_low)}] [expr {max($high, $partner_high)}]]
+    }
     lappend ::channels $tracks
     set ::y_next [expr {$y_bottom + 0.6 + [llength $nets] * $::pitch + 0.6}]
+}
+
+# Matched partner of a net, or nothing
+proc partner {net} {
+    foreach pair $::pairs {
+        lassign $pair first second
+        if {$net eq $first} {return $second}
+        if {$net eq $second} {return $first}
+    }
+    return ""
 }
 
 # Row of devices on one body net: each item is {name type w l drain gate source}, or gap
