@@ -73,7 +73,7 @@ $(SPICE)/read_sequencer.spice: $(RTL)/read_sequencer.json scripts/netlist_suppli
 
 # Core layout, drawn by the Magic script into build/layout
 LAYOUT := build/layout
-DRAWN := column_mirror integrating_capacitors_15u integrating_capacitors_7u5 integrating_capacitors_3u75
+DRAWN := column_mirror current_comparator integrating_capacitors_15u integrating_capacitors_7u5 integrating_capacitors_3u75
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(DRAWN:%=$(LAYOUT)/%.mag)

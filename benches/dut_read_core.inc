@@ -16,7 +16,7 @@ vlatch latch_source 0 pulse(0 {vdd} {control_start + 19.7n} {edge} {edge} {tread
 rlatch latch_source latch 50
 
 * Read core
-xdut vdd 0 vref ibias rst_n bl rbl1 rbl2 rbl3 wlen precharge hold latch t1 t2 t3 done1 done2 done3 read_core
+xdut vdd 0 vref ibias rst_n bl rbl1 rbl2 rbl3 precharge hold latch t1 t2 t3 done1 done2 done3 read_core
 
 * Sequencer inputs
 * Pin capacitances of the decode and VALID gates from the kit's typical Liberty: T1 drives
@@ -31,4 +31,5 @@ cdone3 done3 0 2.4f
 .control
 set latch_node = latch
 set thermometer_nodes = ( t1 t2 t3 )
+set integrating_nodes = ( xdut.integrate_a1 xdut.integrate_b1 xdut.integrate_a2 xdut.integrate_b2 xdut.integrate_a3 xdut.integrate_b3 )
 .endc

@@ -29,7 +29,7 @@ ctwin_valid twin_valid 0 5f
 set num_threads=1
 save v(supply) v(vdd) i(vtwin)
 echo "idd: transient of four reads of 10 kOhm"
-tran 20p $&tstop 0 100p
+tran 20p $&tstop 0 250p
 * A transient that stopped early gives no figure
 let reached = time[length(time) - 1]
 if reached < to_time - 1p

@@ -1,15 +1,12 @@
 * offset bench: trip point of comparator 1 (15 uA) referred to the cell current
-.include ../build/spice/read_path.spice
-.include ../build/spice/read_sequencer.spice
+.include ../build/spice/read_core.spice
 .include array.spice
 vsupply supply 0 {vdd}
 .param r1=13.3k reads=12 tread=30n
 .include single_row.inc
 .include fixture.inc
-* Level under test. For the read core without the sequencer, include ../build/spice/read_core.spice
-* in place of the two netlists of read_path above, and dut_read_core.inc in place of dut_read_path.inc.
-.include dut_read_path.inc
-.include probes.inc
+* The read core without the sequencer, whose controls come from sources at the sequencer's times
+.include dut_read_core.inc
 
 .csparam start_r={r1} search_reads={reads} read_period={tread} first_read={tfirst} half_supply={vdd/2}
 .control

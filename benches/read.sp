@@ -6,6 +6,5 @@ vsupply supply 0 {vdd}
 .include read_plan.inc
 .include fixture.inc
 .include dut_read_path.inc
-.include probes.inc
 .include read_run.inc
 .end

@@ -11,6 +11,5 @@ echo "ripple: phase $&ripple_degrees degrees"
 .include read_plan.inc
 .include fixture.inc
 .include dut_read_path.inc
-.include probes.inc
 .include read_run.inc
 .end

@@ -47,6 +47,16 @@ proc stack {x y from to} {
     square metal$to $x $y $::pad
 }
 
+# Via where a vertical strap meets a horizontal track
+# The pads stretch only along their own wire, so they leave no notch beside it.
+proc junction {x y via lower upper} {
+    set h [expr {$::wire / 2.0}]
+    set p [expr {$::pad / 2.0}]
+    rect $lower [expr {$x - $h}] [expr {$y - $p}] [expr {$x + $h}] [expr {$y + $p}]
+    rect $upper [expr {$x - $p}] [expr {$y - $h}] [expr {$x + $p}] [expr {$y + $h}]
+    square $via $x $y $::wire
+}
+
 # Generated device and its terminals relative to its origin
 proc make_device {type w l} {
     set key "$type/$w/$l"
@@ -80,7 +90,7 @@ proc begin_cell {name} {
 }
 
 # Straps of one row's terminals to the tracks of the channel above it
-# The two nets of a matched pair take neighbouring tracks of the same span, so that their
+# The two nets of a matched pair take neighbouring tracks of the same length, so that their
 # wiring adds the same capacitance.
 proc channel {terminals y_bottom} {
     set nets {}
@@ -105,9 +115,9 @@ proc channel {terminals y_bottom} {
         lassign [dict get $tracks $net] track_y low high
         vertical $layer $x $y $track_y
         if {$layer eq "metal2"} {
-            stack $x $track_y 2 3
+            junction $x $track_y via2 metal2 metal3
         } else {
-            stack $x $track_y 3 4
+            junction $x $track_y via3 metal4 metal3
         }
         dict set tracks $net [list $track_y [expr {min($low, $x)}] [expr {max($high, $x)}]]
     }
@@ -116,7 +126,8 @@ proc channel {terminals y_bottom} {
         if {$partner eq "" || ![dict exists $tracks $partner]} continue
         lassign [dict get $tracks $net] y low high
         lassign [dict get $tracks $partner] partner_y partner_low partner_high
-        dict set tracks $net [list $y [expr {min($low, $partner_low)}] [expr {max($high, $partner_high)}]]
+        set length [expr {max($high - $low, $partner_high - $partner_low)}]
+        dict set tracks $net [list $y $low [expr {$low + $length}]]
     }
     lappend ::channels $tracks
     set ::y_next [expr {$y_bottom + 0.6 + [llength $nets] * $::pitch + 0.6}]
@@ -161,7 +172,7 @@ proc device_row {kind items {body ""}} {
         set lane_right [expr {$x0 + $bx1 + $::lane / 2.0}]
         foreach {net tx ty lane_x} [list $drain [expr {$x0 + $dx}] [expr {$y0 + $dy}] $lane_left \
                                         $source [expr {$x0 + $sx}] [expr {$y0 + $sy}] $lane_right] {
-            rect metal1 [expr {$tx - 0.145}] [expr {$ty - 0.105}] [expr {$tx + 0.145}] [expr {$ty + 0.105}]
+            rect metal1 [expr {$tx - 0.145}] [expr {$ty - 0.25}] [expr {$tx + 0.145}] [expr {$ty + 0.105}]
             square via1 $tx $ty 0.2
             horizontal metal2 $ty $tx $lane_x
             lappend terminals [list $net $lane_x $ty metal2]
@@ -287,7 +298,7 @@ proc finish_cell {ports} {
                 lassign [dict get $risers $net] riser_x bottom top
                 set low [expr {min($low, $riser_x)}]
                 set high [expr {max($high, $riser_x)}]
-                stack $riser_x $y 3 4
+                junction $riser_x $y via3 metal4 metal3
                 dict set risers $net [list $riser_x [expr {min($bottom, $y)}] [expr {max($top, $y)}]]
             }
             horizontal metal3 $y $low $high
@@ -350,6 +361,118 @@ device_row pmos [list \
     {inverter_p sg13_lv_pmos 2.0 0.13 PRECHARGE_B PRECHARGE VDD} \
 ]
 finish_cell {VDD VSS DRAIN VMIR PRECHARGE OUT1 OUT2 OUT3}
+
+# Current comparator
+# The A side stands left of the centre line and the B side right of it, mirrored. The input
+# pair is common-centroid (A B tail B A) between the spare inputs' dummies, and the hold
+# switches alternate A B B A between the spares'.
+begin_cell current_comparator
+set ::pairs {
+    {A B} {INTEGRATE_A INTEGRATE_B} {SPARE1 SPARE2} {INTEGRATE_SPARE1 INTEGRATE_SPARE2}
+    {STAGE_A STAGE_B} {CROSS_A CROSS_B} {OUT_A OUT_B} {SET RESET} {SET_B RESET_B} {T T_B}
+    {STACK_T STACK_T_B} {DUMMY_SPARE1 DUMMY_SPARE2} {DUMMY_TAIL_SPARE1 DUMMY_TAIL_SPARE2}
+}
+device_row nmos {
+    {spare1_pass_n sg13_lv_nmos 2.0 0.13 SPARE1 LATCH_LATE INTEGRATE_SPARE1}
+    {spare1_dump sg13_lv_nmos 0.5 0.13 SPARE1 DUMP VSS}
+    {spare1_dummy_reset sg13_lv_nmos 0.3 0.13 DUMMY_SPARE1 LATCH_LATE VSS}
+    {a_pass_n sg13_lv_nmos 2.0 0.13 A LATCH_LATE INTEGRATE_A}
+    {a_dump sg13_lv_nmos 0.5 0.13 A DUMP VSS}
+    {spare1_hold sg13_lv_nmos 1.0 0.13 INTEGRATE_SPARE1 HOLD VSS}
+    {a_hold_1 sg13_lv_nmos 0.5 0.13 INTEGRATE_A HOLD VSS}
+    {b_hold_1 sg13_lv_nmos 0.5 0.13 INTEGRATE_B HOLD VSS}
+    {b_hold_2 sg13_lv_nmos 0.5 0.13 INTEGRATE_B HOLD VSS}
+    {a_hold_2 sg13_lv_nmos 0.5 0.13 INTEGRATE_A HOLD VSS}
+    {spare2_hold sg13_lv_nmos 1.0 0.13 INTEGRATE_SPARE2 HOLD VSS}
+    {b_dump sg13_lv_nmos 0.5 0.13 B DUMP VSS}
+    {b_pass_n sg13_lv_nmos 2.0 0.13 B LATCH_LATE INTEGRATE_B}
+    {spare2_dummy_reset sg13_lv_nmos 0.3 0.13 DUMMY_SPARE2 LATCH_LATE VSS}
+    {spare2_dump sg13_lv_nmos 0.5 0.13 SPARE2 DUMP VSS}
+    {spare2_pass_n sg13_lv_nmos 2.0 0.13 SPARE2 LATCH_LATE INTEGRATE_SPARE2}
+}
+device_row pmos {
+    {spare1_pass_p sg13_lv_pmos 2.0 0.13 SPARE1 LATCH_BUFFERED INTEGRATE_SPARE1}
+    {a_pass_p sg13_lv_pmos 2.0 0.13 A LATCH_BUFFERED INTEGRATE_A}
+    {spare1_dummy_tail sg13_lv_pmos 3.0 0.13 DUMMY_TAIL_SPARE1 LATCH_LATE VDD}
+    {spare1_dummy_1 sg13_lv_pmos 8.0 0.4 DUMMY_SPARE1 INTEGRATE_SPARE1 DUMMY_TAIL_SPARE1}
+    {spare1_dummy_2 sg13_lv_pmos 8.0 0.4 DUMMY_SPARE1 INTEGRATE_SPARE1 DUMMY_TAIL_SPARE1}
+    {input_a_1 sg13_lv_pmos 8.0 0.4 STAGE_A INTEGRATE_A TAIL}
+    {input_b_1 sg13_lv_pmos 8.0 0.4 STAGE_B INTEGRATE_B TAIL}
+    {tail sg13_lv_pmos 6.0 0.13 TAIL LATCH_B VDD}
+    {input_b_2 sg13_lv_pmos 8.0 0.4 STAGE_B INTEGRATE_B TAIL}
+    {input_a_2 sg13_lv_pmos 8.0 0.4 STAGE_A INTEGRATE_A TAIL}
+    {spare2_dummy_2 sg13_lv_pmos 8.0 0.4 DUMMY_SPARE2 INTEGRATE_SPARE2 DUMMY_TAIL_SPARE2}
+    {spare2_dummy_1 sg13_lv_pmos 8.0 0.4 DUMMY_SPARE2 INTEGRATE_SPARE2 DUMMY_TAIL_SPARE2}
+    {spare2_dummy_tail sg13_lv_pmos 3.0 0.13 DUMMY_TAIL_SPARE2 LATCH_LATE VDD}
+    {b_pass_p sg13_lv_pmos 2.0 0.13 B LATCH_BUFFERED INTEGRATE_B}
+    {spare2_pass_p sg13_lv_pmos 2.0 0.13 SPARE2 LATCH_BUFFERED INTEGRATE_SPARE2}
+}
+device_row nmos {
+    {stage_reset_a sg13_lv_nmos 0.3 0.13 STAGE_A LATCH_B VSS}
+    {latch_na sg13_lv_nmos 6.0 0.3 OUT_A OUT_B CROSS_A}
+    {second_a sg13_lv_nmos 3.0 0.4 CROSS_A STAGE_A TAIL2}
+    {tail2 sg13_lv_nmos 8.0 0.13 TAIL2 LATCH_BUFFERED VSS}
+    {second_b sg13_lv_nmos 3.0 0.4 CROSS_B STAGE_B TAIL2}
+    {latch_nb sg13_lv_nmos 6.0 0.3 OUT_B OUT_A CROSS_B}
+    {stage_reset_b sg13_lv_nmos 0.3 0.13 STAGE_B LATCH_B VSS}
+}
+device_row pmos {
+    {precharge_xa sg13_lv_pmos 1.0 0.13 CROSS_A LATCH_BUFFERED VDD}
+    {precharge_oa sg13_lv_pmos 1.0 0.13 OUT_A LATCH_BUFFERED VDD}
+    {latch_pa sg13_lv_pmos 3.0 0.3 OUT_A OUT_B VDD}
+    {latch_pb sg13_lv_pmos 3.0 0.3 OUT_B OUT_A VDD}
+    {precharge_ob sg13_lv_pmos 1.0 0.13 OUT_B LATCH_BUFFERED VDD}
+    {precharge_xb sg13_lv_pmos 1.0 0.13 CROSS_B LATCH_BUFFERED VDD}
+}
+device_row nmos {
+    {latch_n sg13_lv_nmos 1.5 0.13 LATCH_B LATCH VSS}
+    {latch_buffer_n sg13_lv_nmos 4.0 0.13 LATCH_BUFFERED LATCH_B VSS}
+    {shift_n sg13_lv_nmos 4.0 0.13 SHIFT LATCH_BUFFERED VSS}
+    {late_n sg13_lv_nmos 2.0 0.13 LATCH_LATE LATCH_BUFFERED VSS}
+    {dump_n sg13_lv_nmos 1.0 0.13 DUMP LATCH_LATE VSS}
+    {buffer_set_n sg13_lv_nmos 0.5 0.13 SET OUT_A VSS}
+    {buffer_setb_n sg13_lv_nmos 0.5 0.13 SET_B SET VSS}
+    {t_set_n sg13_lv_nmos 1.0 0.13 STACK_T SET_B VSS}
+    {t_feed_n sg13_lv_nmos 1.0 0.13 T T_B STACK_T}
+    {tb_feed_n sg13_lv_nmos 1.0 0.13 T_B T STACK_T_B}
+    {tb_reset_n sg13_lv_nmos 1.0 0.13 STACK_T_B RESET_B VSS}
+    {buffer_resetb_n sg13_lv_nmos 0.5 0.13 RESET_B RESET VSS}
+    {buffer_reset_n sg13_lv_nmos 0.5 0.13 RESET OUT_B VSS}
+    {done_n1 sg13_lv_nmos 1.0 0.13 DONE_RAW SET_B DONE_N}
+    {done_n2 sg13_lv_nmos 1.0 0.13 DONE_RAW T_B DONE_N}
+    {done_n3 sg13_lv_nmos 1.0 0.13 DONE_N RESET_B VSS}
+    {done_n4 sg13_lv_nmos 1.0 0.13 DONE_N T VSS}
+    {delay1_n sg13_lv_nmos 0.3 0.25 DELAY1 DONE_RAW VSS}
+    {delay2_n sg13_lv_nmos 0.3 0.25 DELAY2 DELAY1 VSS}
+    {nand_n1 sg13_lv_nmos 1.0 0.13 DONE_B DONE_RAW DONE_STACK}
+    {nand_n2 sg13_lv_nmos 1.0 0.13 DONE_STACK DELAY2 VSS}
+    {drive_n sg13_lv_nmos 1.0 0.13 DONE DONE_B VSS}
+}
+device_row pmos {
+    {latch_p sg13_lv_pmos 3.0 0.13 LATCH_B LATCH VDD}
+    {latch_buffer_p sg13_lv_pmos 8.0 0.13 LATCH_BUFFERED LATCH_B VDD}
+    {shift_p sg13_lv_pmos 8.0 0.13 SHIFT LATCH_BUFFERED VDD}
+    {late_p sg13_lv_pmos 4.0 0.13 LATCH_LATE LATCH_BUFFERED VDD}
+    {dump_p sg13_lv_pmos 2.0 0.13 DUMP LATCH_LATE VDD}
+    {buffer_set_p sg13_lv_pmos 0.5 0.13 SET OUT_A VDD}
+    {buffer_setb_p sg13_lv_pmos 1.0 0.13 SET_B SET VDD}
+    {t_set_p sg13_lv_pmos 1.0 0.13 T SET_B VDD}
+    {t_feed_p sg13_lv_pmos 1.0 0.13 T T_B VDD}
+    {tb_feed_p sg13_lv_pmos 1.0 0.13 T_B T VDD}
+    {tb_reset_p sg13_lv_pmos 1.0 0.13 T_B RESET_B VDD}
+    {buffer_resetb_p sg13_lv_pmos 1.0 0.13 RESET_B RESET VDD}
+    {buffer_reset_p sg13_lv_pmos 0.5 0.13 RESET OUT_B VDD}
+    {done_p1 sg13_lv_pmos 2.0 0.13 DONE_P1 SET_B VDD}
+    {done_p2 sg13_lv_pmos 2.0 0.13 DONE_RAW T_B DONE_P1}
+    {done_p3 sg13_lv_pmos 2.0 0.13 DONE_P2 RESET_B VDD}
+    {done_p4 sg13_lv_pmos 2.0 0.13 DONE_RAW T DONE_P2}
+    {delay1_p sg13_lv_pmos 0.6 0.25 DELAY1 DONE_RAW VDD}
+    {delay2_p sg13_lv_pmos 0.6 0.25 DELAY2 DELAY1 VDD}
+    {nand_p1 sg13_lv_pmos 1.0 0.13 DONE_B DONE_RAW VDD}
+    {nand_p2 sg13_lv_pmos 1.0 0.13 DONE_B DELAY2 VDD}
+    {drive_p sg13_lv_pmos 2.0 0.13 DONE DONE_B VDD}
+}
+finish_cell {VDD VSS A B SPARE1 SPARE2 HOLD LATCH T DONE INTEGRATE_A INTEGRATE_B INTEGRATE_SPARE1 INTEGRATE_SPARE2 SHIFT}
 
 # Integrating capacitor arrays
 # One column a node, in the order SPARE1 A B SPARE2, every column the same stack of units and
