@@ -41,8 +41,17 @@ read: all
 
 # Offset at the 7.5 and 15 uA thresholds, 30 fixed-seed samples each at tt
 thresholds: all
-	signoff sim signoff/nukta_sense.toml offset_7u5 --corner tt
-	signoff sim signoff/nukta_sense.toml offset_15u --corner tt
+	signoff sim benches/offset_runs.toml offset_7u5 offset_15u --out build/thresholds
+
+# Offset at 3.75 uA, 30 fixed-seed samples each at ss_cold and sf_hot
+.PHONY: offset-corners
+offset-corners: all
+	signoff sim benches/offset_runs.toml offset --out build/offset_corners
+
+# Each block's bench once at the crossed corners, outside CI
+.PHONY: crossed
+crossed: all
+	signoff sim benches/crossed/crossed_corners.toml comparator mirror loop noise --out build/crossed
 
 # Tests and sign-off of every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -116,9 +116,12 @@ while k lt cases
         echo "comparator: case $&number, T not measured"
         let failed = failed + 1
       end
+      * Every case expects the other level than the case before, so a T that did not move
+      * before DONE is a wrong decision, or a DONE ahead of T, and both count as wrong.
       if t_at lt 0
         echo "comparator: case $&number, T did not move before DONE"
-        let failed = failed + 1
+        let t_wrong = 1
+        let after_t_ns = 0
       end
       let expected_t = expected[k]
       let before = latch_at - 50p

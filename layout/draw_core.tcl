@@ -15,6 +15,7 @@ cd $out_dir
 # Geometry in microns
 set wire 0.3
 set pitch 0.8
+set track_pitch 0.6
 set lane 0.8
 set pad 0.42
 
@@ -58,11 +59,13 @@ proc junction {x y via lower upper} {
 }
 
 # Generated device and its terminals relative to its origin
-proc make_device {type w l} {
-    set key "$type/$w/$l"
+# A device faces up (gate contact on top) or down (gate contact below).
+proc make_device {type w l {facing up}} {
+    set key "$type/$w/$l/$facing"
     if {![info exists ::device_cache($key)]} {
+        set top [expr {$facing eq "up"}]
         set cell [magic::gencell_makecell sg13g2::$type w $w l $l nf 1 guard 0 \
-                      viagate 0 viasrc 0 viadrn 0 topc 1 botc 0]
+                      viagate 0 viasrc 0 viadrn 0 topc $top botc [expr {1 - $top}]]
         load $cell
         select top cell
         set terminals [dict create bbox [box values]]
@@ -87,27 +90,57 @@ proc begin_cell {name} {
     set ::y_next 0
     set ::capacitor_rows 0
     set ::pairs {}
+    unset -nocomplain ::axis
 }
 
 # Straps of one row's terminals to the tracks of the channel above it
-# The two nets of a matched pair take neighbouring tracks of the same length, so that their
-# wiring adds the same capacitance.
+# The two nets of a matched pair share one track where their spans do not overlap, as in a
+# mirrored pair of rows, and otherwise take neighbouring tracks of the same length, so that
+# their wiring adds the same capacitance.
 proc channel {terminals y_bottom} {
     set nets {}
+    set spans [dict create]
+    foreach terminal $terminals {
+        lassign $terminal net x
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
     foreach terminal $terminals {
         set net [lindex $terminal 0]
         if {[lsearch -exact $nets $net] >= 0} continue
         lappend nets $net
         set partner [partner $net]
-        if {$partner ne "" && [lsearch -exact $nets $partner] < 0 &&
-            [lsearch -index 0 -exact $terminals $partner] >= 0} {
+        if {$partner ne "" && [lsearch -exact $nets $partner] < 0 && [dict exists $spans $partner]} {
             lappend nets $partner
         }
     }
     set tracks [dict create]
     set k 0
     foreach net $nets {
-        dict set tracks $net [list [expr {$y_bottom + 0.6 + $k * $::pitch}] 1e9 -1e9]
+        set partner [partner $net]
+        if {$partner ne "" && [dict exists $spans $partner]} {
+            lassign [dict get $spans $net] low high
+            lassign [dict get $spans $partner] partner_low partner_high
+            set apart [expr {$high + 1.0 < $partner_low || $partner_high + 1.0 < $low}]
+            if {[dict exists $tracks $partner]} {
+                if {$apart} {
+                    dict set tracks $net [list [lindex [dict get $tracks $partner] 0] 1e9 -1e9]
+                    continue
+                }
+                dict set tracks $net [list [expr {$y_bottom + 0.6 + $k * $::track_pitch}] 1e9 -1e9]
+                incr k 2
+                continue
+            }
+            if {!$apart} {
+                # An empty track on each side gives both nets of the pair the same neighbours
+                incr k
+            }
+        }
+        dict set tracks $net [list [expr {$y_bottom + 0.6 + $k * $::track_pitch}] 1e9 -1e9]
         incr k
     }
     foreach terminal $terminals {
@@ -126,11 +159,12 @@ proc channel {terminals y_bottom} {
         if {$partner eq "" || ![dict exists $tracks $partner]} continue
         lassign [dict get $tracks $net] y low high
         lassign [dict get $tracks $partner] partner_y partner_low partner_high
+        if {$y == $partner_y} continue
         set length [expr {max($high - $low, $partner_high - $partner_low)}]
         dict set tracks $net [list $y $low [expr {$low + $length}]]
     }
     lappend ::channels $tracks
-    set ::y_next [expr {$y_bottom + 0.6 + [llength $nets] * $::pitch + 0.6}]
+    set ::y_next [expr {$y_bottom + 0.6 + $k * $::track_pitch + 0.6}]
 }
 
 # Matched partner of a net, or nothing
@@ -202,6 +236,180 @@ proc device_row {kind items {body ""}} {
     channel $terminals [expr {$top + 0.8}]
 }
 
+# NMOS row and PMOS row about one channel
+# Each column is {nmos pmos}, each an item {name type w l drain gate source} or "-". The NMOS
+# row faces up and the PMOS row down, so both reach the channel between them, every terminal
+# of a column on its own lane: NMOS drain, PMOS drain, NMOS gate, PMOS gate, PMOS source,
+# NMOS source from left to right.
+proc device_pair {columns} {
+    set entries {}
+    foreach column $columns {lappend entries [list $column 0]}
+    place_pair $entries 1.2
+}
+
+# Pair of rows mirrored about the cell's axis
+# The left columns end at the axis, their mirror images follow with every net renamed to its
+# matched partner, and the extra columns follow those. A mirrored device swaps its drain and
+# source, so its stripes carry the mirrored nets, and its gate takes the other gate lane.
+proc mirrored_pair {left {extra {}}} {
+    set entries {}
+    foreach column $left {lappend entries [list $column 0]}
+    foreach column [lreverse $left] {
+        set image {}
+        foreach item $column {
+            if {$item eq "-"} {
+                lappend image -
+                continue
+            }
+            lassign $item name type w l drain gate source
+            lappend image [list ${name}_mirror $type $w $l [mirror_net $source] [mirror_net $gate] [mirror_net $drain]]
+        }
+        lappend entries [list $image 1]
+    }
+    foreach column $extra {lappend entries [list $column 0]}
+    set width 0.0
+    foreach column $left {set width [expr {$width + [column_width $column]}]}
+    place_pair $entries [expr {$::axis - $width}]
+}
+
+proc mirror_net {net} {
+    set partner [partner $net]
+    return [expr {$partner eq "" ? $net : $partner}]
+}
+
+proc column_width {column} {
+    set width [expr {"-" in $column ? 2.0 : 3.6}]
+    foreach item $column facing {up down} {
+        if {$item eq "-"} continue
+        lassign $item name type w l
+        lassign [make_device $type $w $l $facing] cell shape
+        lassign [dict get $shape bbox] bx0 by0 bx1 by1
+        set width [expr {max($width, $bx1 - $bx0 + 0.6)}]
+    }
+    return $width
+}
+
+proc place_pair {entries x_start} {
+    set lanes {nmos_drain -1.5 pmos_drain -0.9 nmos_gate -0.3 pmos_gate 0.3 pmos_source 0.9 nmos_source 1.5}
+    set y_tap_n [expr {$::y_next + 0.6}]
+    set y_base_n [expr {$y_tap_n + 1.3}]
+
+    # Columns, and the nets that the channel must hold
+    set nets {}
+    set x $x_start
+    set placed {}
+    foreach entry $entries {
+        lassign $entry column mirrored
+        set width [column_width $column]
+        foreach item $column {
+            if {$item eq "-"} continue
+            lassign $item name type w l drain gate source
+            foreach net [list $drain $gate $source] {
+                if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+            }
+        }
+        lappend placed [list [expr {$x + $width / 2.0}] $column $mirrored]
+        set x [expr {$x + $width}]
+    }
+    set x_end $x
+    set x_begin [expr {min(1.2, $x_start)}]
+
+    # NMOS row
+    set n_top $y_base_n
+    set terminals {}
+    foreach entry $placed {
+        lassign $entry center column mirrored
+        set item [lindex $column 0]
+        if {$item eq "-"} continue
+        lassign $item name type w l drain gate source
+        lassign [make_device $type $w $l up] cell shape
+        lassign [dict get $shape bbox] bx0 by0 bx1 by1
+        set y0 [expr {$y_base_n - $by0}]
+        getcell $cell child 0um 0um parent ${center}um ${y0}um
+        identify $name
+        set n_top [expr {max($n_top, $y0 + $by1)}]
+        if {[lindex $column 1] eq "-"} {
+            set lane_list {-0.6 0.0 0.6}
+        } else {
+            set lane_list [list [dict get $lanes nmos_drain] [expr {($mirrored ? -1 : 1) * [dict get $lanes nmos_gate]}] [dict get $lanes nmos_source]]
+        }
+        lappend terminals {*}[pair_terminals $shape $center $y0 $drain $gate $source {*}$lane_list 1]
+    }
+
+    # Channel, then the PMOS row above it
+    set y_channel [expr {$n_top + 0.8}]
+    set slots [llength $nets]
+    foreach net $nets {
+        if {[partner $net] ne ""} {incr slots}
+    }
+    set y_channel_top [expr {$y_channel + 0.6 + $slots * $::track_pitch}]
+    set y_base_p [expr {$y_channel_top + 0.8}]
+    set p_top $y_base_p
+    foreach entry $placed {
+        lassign $entry center column mirrored
+        set item [lindex $column 1]
+        if {$item eq "-"} continue
+        lassign $item name type w l drain gate source
+        lassign [make_device $type $w $l down] cell shape
+        lassign [dict get $shape bbox] bx0 by0 bx1 by1
+        set y0 [expr {$y_base_p - $by0}]
+        getcell $cell child 0um 0um parent ${center}um ${y0}um
+        identify $name
+        set p_top [expr {max($p_top, $y0 + $by1)}]
+        if {[lindex $column 0] eq "-"} {
+            set lane_list {-0.6 0.0 0.6}
+        } else {
+            set lane_list [list [dict get $lanes pmos_drain] [expr {($mirrored ? -1 : 1) * [dict get $lanes pmos_gate]}] [dict get $lanes pmos_source]]
+        }
+        lappend terminals {*}[pair_terminals $shape $center $y0 $drain $gate $source {*}$lane_list -1]
+    }
+
+    # Body taps below the NMOS row and above the PMOS row
+    set y_tap_p [expr {$p_top + 1.3}]
+    foreach {supply y_tap diffusion contact} [list VSS $y_tap_n psd psc VDD $y_tap_p nsd nsc] {
+        rect $diffusion [expr {$x_begin - 0.2}] [expr {$y_tap - 0.3}] [expr {$x_end - 0.2}] [expr {$y_tap + 0.3}]
+        rect metal1 [expr {$x_begin - 0.1}] [expr {$y_tap - 0.2}] [expr {$x_end - 0.3}] [expr {$y_tap + 0.2}]
+        rect $contact [expr {$x_begin - 0.05}] [expr {$y_tap - 0.15}] [expr {$x_end - 0.35}] [expr {$y_tap + 0.15}]
+        lappend ::taps [list $supply $y_tap $x_end]
+    }
+    rect nwell [expr {$x_begin - 0.8}] [expr {$y_base_p - 0.3}] [expr {$x_end + 0.4}] [expr {$y_tap_p + 0.8}]
+    set ::x_right [expr {max($::x_right, $x_end)}]
+
+    channel $terminals $y_channel
+    set ::y_next [expr {$y_tap_p + 1.5}]
+}
+
+# Jogs of one device of a pair to its lanes; side is 1 for a row below the channel, -1 above
+# The left of drain and source takes the left lane, so no jog crosses the other.
+proc pair_terminals {shape x0 y0 drain gate source lane_drain lane_gate lane_source side} {
+    set terminals {}
+    lassign [dict get $shape D] dx dy
+    lassign [dict get $shape S] sx sy
+    lassign [dict get $shape G] gx gy
+    if {$dx > $sx} {
+        lassign [list $lane_source $lane_drain] lane_drain lane_source
+    }
+    foreach {net tx ty lane} [list $drain [expr {$x0 + $dx}] [expr {$y0 + $dy}] $lane_drain \
+                                   $source [expr {$x0 + $sx}] [expr {$y0 + $sy}] $lane_source] {
+        if {$side > 0} {
+            rect metal1 [expr {$tx - 0.145}] [expr {$ty - 0.25}] [expr {$tx + 0.145}] [expr {$ty + 0.105}]
+        } else {
+            rect metal1 [expr {$tx - 0.145}] [expr {$ty - 0.105}] [expr {$tx + 0.145}] [expr {$ty + 0.25}]
+        }
+        square via1 $tx $ty 0.2
+        horizontal metal2 $ty $tx [expr {$x0 + $lane}]
+        lappend terminals [list $net [expr {$x0 + $lane}] $ty metal2]
+    }
+    set tx [expr {$x0 + $gx}]
+    set ty [expr {$y0 + $gy}]
+    set lift [expr {$ty + $side * 0.8}]
+    rect metal1 [expr {$tx - 0.13}] [expr {min($ty, $lift)}] [expr {$tx + 0.13}] [expr {max($ty, $lift)}]
+    square via1 $tx $lift $::wire
+    horizontal metal2 $lift $tx [expr {$x0 + $lane_gate}]
+    lappend terminals [list $gate [expr {$x0 + $lane_gate}] $lift metal2]
+    return $terminals
+}
+
 # Row of MIM capacitors: each item is {name width length top bottom}
 proc capacitor_row {items} {
     set ::capacitor_rows 1
@@ -268,7 +476,7 @@ proc finish_cell {ports} {
     dict for {net places} $reach {
         if {[llength $places] < 2 && [lsearch -exact $ports $net] < 0} continue
         if {[lsearch -exact $places tap] >= 0 || $::capacitor_rows} {
-            dict set risers $net [list $x 1e9 -1e9]
+            dict set risers $net [list $x 1e9 -1e9 -1]
             set x [expr {$x + $::pitch}]
             continue
         }
@@ -282,12 +490,17 @@ proc finish_cell {ports} {
             }
         }
         set column [expr {round(($sum / $count - 1.0) / $::pitch)}]
+        set partner [partner $net]
+        if {[info exists ::axis] && $partner ne "" && [dict exists $risers $partner]} {
+            set column [expr {round((2 * $::axis - 2.0) / $::pitch) - [lindex [dict get $risers $partner] 3]}]
+        }
         for {set step 0} {1} {incr step} {
             set k [expr {$column + ($step % 2 ? -($step + 1) / 2 : $step / 2)}]
             if {$k >= 0 && [lsearch -exact $used $k] < 0} break
         }
-        lappend used $k
-        dict set risers $net [list [expr {1.0 + $k * $::pitch}] 1e9 -1e9]
+        # Risers keep a free column between them, since they run far side by side
+        lappend used [expr {$k - 1}] $k [expr {$k + 1}]
+        dict set risers $net [list [expr {1.0 + $k * $::pitch}] 1e9 -1e9 $k]
     }
 
     # Tracks, extended to their risers
@@ -299,7 +512,7 @@ proc finish_cell {ports} {
                 set low [expr {min($low, $riser_x)}]
                 set high [expr {max($high, $riser_x)}]
                 junction $riser_x $y via3 metal4 metal3
-                dict set risers $net [list $riser_x [expr {min($bottom, $y)}] [expr {max($top, $y)}]]
+                dict set risers $net [lreplace [dict get $risers $net] 1 2 [expr {min($bottom, $y)}] [expr {max($top, $y)}]]
             }
             horizontal metal3 $y $low $high
         }
@@ -311,7 +524,7 @@ proc finish_cell {ports} {
         lassign [dict get $risers $net] riser_x bottom top
         horizontal metal1 $y [expr {$x_end - 0.6}] $riser_x
         stack $riser_x $y 1 4
-        dict set risers $net [list $riser_x [expr {min($bottom, $y)}] [expr {max($top, $y)}]]
+        dict set risers $net [lreplace [dict get $risers $net] 1 2 [expr {min($bottom, $y)}] [expr {max($top, $y)}]]
     }
 
     # Risers and port labels
@@ -363,114 +576,92 @@ device_row pmos [list \
 finish_cell {VDD VSS DRAIN VMIR PRECHARGE OUT1 OUT2 OUT3}
 
 # Current comparator
-# The A side stands left of the centre line and the B side right of it, mirrored. The input
-# pair is common-centroid (A B tail B A) between the spare inputs' dummies, and the hold
-# switches alternate A B B A between the spares'.
+# Three pairs of rows, each mirrored about one axis: the A side and SPARE1 left, the B side
+# and SPARE2 right. The input pair is split into four units a side that stand A B A B in the
+# decision rows and B A B A in the front-end rows, a checkerboard whose centroids coincide.
+# The hold switches stand S1 A B S2 about the axis. The LATCH tree and the DONE logic, which
+# carry no matched nets, follow the mirrored columns.
 begin_cell current_comparator
+set ::axis 27.4
 set ::pairs {
     {A B} {INTEGRATE_A INTEGRATE_B} {SPARE1 SPARE2} {INTEGRATE_SPARE1 INTEGRATE_SPARE2}
     {STAGE_A STAGE_B} {CROSS_A CROSS_B} {OUT_A OUT_B} {SET RESET} {SET_B RESET_B} {T T_B}
     {STACK_T STACK_T_B} {DUMMY_SPARE1 DUMMY_SPARE2} {DUMMY_TAIL_SPARE1 DUMMY_TAIL_SPARE2}
+    {DONE_P1 DONE_P2}
 }
-device_row nmos {
-    {spare1_pass_n sg13_lv_nmos 2.0 0.13 SPARE1 LATCH_LATE INTEGRATE_SPARE1}
-    {spare1_dump sg13_lv_nmos 0.5 0.13 SPARE1 DUMP VSS}
-    {spare1_dummy_reset sg13_lv_nmos 0.3 0.13 DUMMY_SPARE1 LATCH_LATE VSS}
-    {a_pass_n sg13_lv_nmos 2.0 0.13 A LATCH_LATE INTEGRATE_A}
-    {a_dump sg13_lv_nmos 0.5 0.13 A DUMP VSS}
-    {spare1_hold sg13_lv_nmos 1.0 0.13 INTEGRATE_SPARE1 HOLD VSS}
-    {a_hold_1 sg13_lv_nmos 0.5 0.13 INTEGRATE_A HOLD VSS}
-    {b_hold_1 sg13_lv_nmos 0.5 0.13 INTEGRATE_B HOLD VSS}
-    {b_hold_2 sg13_lv_nmos 0.5 0.13 INTEGRATE_B HOLD VSS}
-    {a_hold_2 sg13_lv_nmos 0.5 0.13 INTEGRATE_A HOLD VSS}
-    {spare2_hold sg13_lv_nmos 1.0 0.13 INTEGRATE_SPARE2 HOLD VSS}
-    {b_dump sg13_lv_nmos 0.5 0.13 B DUMP VSS}
-    {b_pass_n sg13_lv_nmos 2.0 0.13 B LATCH_LATE INTEGRATE_B}
-    {spare2_dummy_reset sg13_lv_nmos 0.3 0.13 DUMMY_SPARE2 LATCH_LATE VSS}
-    {spare2_dump sg13_lv_nmos 0.5 0.13 SPARE2 DUMP VSS}
-    {spare2_pass_n sg13_lv_nmos 2.0 0.13 SPARE2 LATCH_LATE INTEGRATE_SPARE2}
+
+# Front ends, a row of the input pair, and the LATCH tree
+mirrored_pair {
+    {{spare1_pass_n sg13_lv_nmos 2.0 0.13 SPARE1 LATCH_LATE INTEGRATE_SPARE1}
+     {spare1_pass_p sg13_lv_pmos 2.0 0.13 SPARE1 LATCH_BUFFERED INTEGRATE_SPARE1}}
+    {{spare1_dump sg13_lv_nmos 0.5 0.13 SPARE1 DUMP VSS}
+     {spare1_dummy_tail sg13_lv_pmos 3.0 0.13 DUMMY_TAIL_SPARE1 LATCH_LATE VDD}}
+    {{spare1_dummy_reset sg13_lv_nmos 0.3 0.13 DUMMY_SPARE1 LATCH_LATE VSS}
+     {spare1_dummy_2 sg13_lv_pmos 8.0 0.4 DUMMY_SPARE1 INTEGRATE_SPARE1 DUMMY_TAIL_SPARE1}}
+    {{a_pass_n sg13_lv_nmos 2.0 0.13 A LATCH_LATE INTEGRATE_A}
+     {a_pass_p sg13_lv_pmos 2.0 0.13 A LATCH_BUFFERED INTEGRATE_A}}
+    {{a_dump sg13_lv_nmos 0.5 0.13 A DUMP VSS} -}
+    {{spare1_hold sg13_lv_nmos 1.0 0.13 INTEGRATE_SPARE1 HOLD VSS}
+     {input_b_2 sg13_lv_pmos 4.0 0.4 STAGE_B INTEGRATE_B TAIL}}
+    {{a_hold sg13_lv_nmos 1.0 0.13 INTEGRATE_A HOLD VSS}
+     {input_a_2 sg13_lv_pmos 4.0 0.4 STAGE_A INTEGRATE_A TAIL}}
+} {
+    {{latch_n sg13_lv_nmos 1.5 0.13 LATCH_B LATCH VSS}
+     {latch_p sg13_lv_pmos 3.0 0.13 LATCH_B LATCH VDD}}
+    {{latch_buffer_n sg13_lv_nmos 4.0 0.13 LATCH_BUFFERED LATCH_B VSS}
+     {latch_buffer_p sg13_lv_pmos 8.0 0.13 LATCH_BUFFERED LATCH_B VDD}}
+    {{shift_n sg13_lv_nmos 4.0 0.13 SHIFT LATCH_BUFFERED VSS}
+     {shift_p sg13_lv_pmos 8.0 0.13 SHIFT LATCH_BUFFERED VDD}}
+    {{late_n sg13_lv_nmos 2.0 0.13 LATCH_LATE LATCH_BUFFERED VSS}
+     {late_p sg13_lv_pmos 4.0 0.13 LATCH_LATE LATCH_BUFFERED VDD}}
+    {{dump_n sg13_lv_nmos 1.0 0.13 DUMP LATCH_LATE VSS}
+     {dump_p sg13_lv_pmos 2.0 0.13 DUMP LATCH_LATE VDD}}
 }
-device_row pmos {
-    {spare1_pass_p sg13_lv_pmos 2.0 0.13 SPARE1 LATCH_BUFFERED INTEGRATE_SPARE1}
-    {a_pass_p sg13_lv_pmos 2.0 0.13 A LATCH_BUFFERED INTEGRATE_A}
-    {spare1_dummy_tail sg13_lv_pmos 3.0 0.13 DUMMY_TAIL_SPARE1 LATCH_LATE VDD}
-    {spare1_dummy_1 sg13_lv_pmos 8.0 0.4 DUMMY_SPARE1 INTEGRATE_SPARE1 DUMMY_TAIL_SPARE1}
-    {spare1_dummy_2 sg13_lv_pmos 8.0 0.4 DUMMY_SPARE1 INTEGRATE_SPARE1 DUMMY_TAIL_SPARE1}
-    {input_a_1 sg13_lv_pmos 8.0 0.4 STAGE_A INTEGRATE_A TAIL}
-    {input_b_1 sg13_lv_pmos 8.0 0.4 STAGE_B INTEGRATE_B TAIL}
-    {tail sg13_lv_pmos 6.0 0.13 TAIL LATCH_B VDD}
-    {input_b_2 sg13_lv_pmos 8.0 0.4 STAGE_B INTEGRATE_B TAIL}
-    {input_a_2 sg13_lv_pmos 8.0 0.4 STAGE_A INTEGRATE_A TAIL}
-    {spare2_dummy_2 sg13_lv_pmos 8.0 0.4 DUMMY_SPARE2 INTEGRATE_SPARE2 DUMMY_TAIL_SPARE2}
-    {spare2_dummy_1 sg13_lv_pmos 8.0 0.4 DUMMY_SPARE2 INTEGRATE_SPARE2 DUMMY_TAIL_SPARE2}
-    {spare2_dummy_tail sg13_lv_pmos 3.0 0.13 DUMMY_TAIL_SPARE2 LATCH_LATE VDD}
-    {b_pass_p sg13_lv_pmos 2.0 0.13 B LATCH_BUFFERED INTEGRATE_B}
-    {spare2_pass_p sg13_lv_pmos 2.0 0.13 SPARE2 LATCH_BUFFERED INTEGRATE_SPARE2}
+
+# Pre-amplifier and StrongARM, with the other row of the input pair
+mirrored_pair {
+    {{stage_reset_a sg13_lv_nmos 0.3 0.13 STAGE_A LATCH_B VSS}
+     {spare1_dummy_1 sg13_lv_pmos 8.0 0.4 DUMMY_SPARE1 INTEGRATE_SPARE1 DUMMY_TAIL_SPARE1}}
+    {- {precharge_xa sg13_lv_pmos 1.0 0.13 CROSS_A LATCH_BUFFERED VDD}}
+    {{latch_na sg13_lv_nmos 6.0 0.3 OUT_A OUT_B CROSS_A}
+     {precharge_oa sg13_lv_pmos 1.0 0.13 OUT_A LATCH_BUFFERED VDD}}
+    {{second_a sg13_lv_nmos 3.0 0.4 CROSS_A STAGE_A TAIL2}
+     {latch_pa sg13_lv_pmos 3.0 0.3 OUT_A OUT_B VDD}}
+    {{tail2_half sg13_lv_nmos 4.0 0.13 TAIL2 LATCH_BUFFERED VSS}
+     {tail_half sg13_lv_pmos 3.0 0.13 TAIL LATCH_B VDD}}
+    {- {input_a_1 sg13_lv_pmos 4.0 0.4 STAGE_A INTEGRATE_A TAIL}}
+    {- {input_b_1 sg13_lv_pmos 4.0 0.4 STAGE_B INTEGRATE_B TAIL}}
 }
-device_row nmos {
-    {stage_reset_a sg13_lv_nmos 0.3 0.13 STAGE_A LATCH_B VSS}
-    {latch_na sg13_lv_nmos 6.0 0.3 OUT_A OUT_B CROSS_A}
-    {second_a sg13_lv_nmos 3.0 0.4 CROSS_A STAGE_A TAIL2}
-    {tail2 sg13_lv_nmos 8.0 0.13 TAIL2 LATCH_BUFFERED VSS}
-    {second_b sg13_lv_nmos 3.0 0.4 CROSS_B STAGE_B TAIL2}
-    {latch_nb sg13_lv_nmos 6.0 0.3 OUT_B OUT_A CROSS_B}
-    {stage_reset_b sg13_lv_nmos 0.3 0.13 STAGE_B LATCH_B VSS}
-}
-device_row pmos {
-    {precharge_xa sg13_lv_pmos 1.0 0.13 CROSS_A LATCH_BUFFERED VDD}
-    {precharge_oa sg13_lv_pmos 1.0 0.13 OUT_A LATCH_BUFFERED VDD}
-    {latch_pa sg13_lv_pmos 3.0 0.3 OUT_A OUT_B VDD}
-    {latch_pb sg13_lv_pmos 3.0 0.3 OUT_B OUT_A VDD}
-    {precharge_ob sg13_lv_pmos 1.0 0.13 OUT_B LATCH_BUFFERED VDD}
-    {precharge_xb sg13_lv_pmos 1.0 0.13 CROSS_B LATCH_BUFFERED VDD}
-}
-device_row nmos {
-    {latch_n sg13_lv_nmos 1.5 0.13 LATCH_B LATCH VSS}
-    {latch_buffer_n sg13_lv_nmos 4.0 0.13 LATCH_BUFFERED LATCH_B VSS}
-    {shift_n sg13_lv_nmos 4.0 0.13 SHIFT LATCH_BUFFERED VSS}
-    {late_n sg13_lv_nmos 2.0 0.13 LATCH_LATE LATCH_BUFFERED VSS}
-    {dump_n sg13_lv_nmos 1.0 0.13 DUMP LATCH_LATE VSS}
-    {buffer_set_n sg13_lv_nmos 0.5 0.13 SET OUT_A VSS}
-    {buffer_setb_n sg13_lv_nmos 0.5 0.13 SET_B SET VSS}
-    {t_set_n sg13_lv_nmos 1.0 0.13 STACK_T SET_B VSS}
-    {t_feed_n sg13_lv_nmos 1.0 0.13 T T_B STACK_T}
-    {tb_feed_n sg13_lv_nmos 1.0 0.13 T_B T STACK_T_B}
-    {tb_reset_n sg13_lv_nmos 1.0 0.13 STACK_T_B RESET_B VSS}
-    {buffer_resetb_n sg13_lv_nmos 0.5 0.13 RESET_B RESET VSS}
-    {buffer_reset_n sg13_lv_nmos 0.5 0.13 RESET OUT_B VSS}
-    {done_n1 sg13_lv_nmos 1.0 0.13 DONE_RAW SET_B DONE_N}
-    {done_n2 sg13_lv_nmos 1.0 0.13 DONE_RAW T_B DONE_N}
-    {done_n3 sg13_lv_nmos 1.0 0.13 DONE_N RESET_B VSS}
-    {done_n4 sg13_lv_nmos 1.0 0.13 DONE_N T VSS}
-    {delay1_n sg13_lv_nmos 0.3 0.25 DELAY1 DONE_RAW VSS}
-    {delay2_n sg13_lv_nmos 0.3 0.25 DELAY2 DELAY1 VSS}
-    {nand_n1 sg13_lv_nmos 1.0 0.13 DONE_B DONE_RAW DONE_STACK}
-    {nand_n2 sg13_lv_nmos 1.0 0.13 DONE_STACK DELAY2 VSS}
-    {drive_n sg13_lv_nmos 1.0 0.13 DONE DONE_B VSS}
-}
-device_row pmos {
-    {latch_p sg13_lv_pmos 3.0 0.13 LATCH_B LATCH VDD}
-    {latch_buffer_p sg13_lv_pmos 8.0 0.13 LATCH_BUFFERED LATCH_B VDD}
-    {shift_p sg13_lv_pmos 8.0 0.13 SHIFT LATCH_BUFFERED VDD}
-    {late_p sg13_lv_pmos 4.0 0.13 LATCH_LATE LATCH_BUFFERED VDD}
-    {dump_p sg13_lv_pmos 2.0 0.13 DUMP LATCH_LATE VDD}
-    {buffer_set_p sg13_lv_pmos 0.5 0.13 SET OUT_A VDD}
-    {buffer_setb_p sg13_lv_pmos 1.0 0.13 SET_B SET VDD}
-    {t_set_p sg13_lv_pmos 1.0 0.13 T SET_B VDD}
-    {t_feed_p sg13_lv_pmos 1.0 0.13 T T_B VDD}
-    {tb_feed_p sg13_lv_pmos 1.0 0.13 T_B T VDD}
-    {tb_reset_p sg13_lv_pmos 1.0 0.13 T_B RESET_B VDD}
-    {buffer_resetb_p sg13_lv_pmos 1.0 0.13 RESET_B RESET VDD}
-    {buffer_reset_p sg13_lv_pmos 0.5 0.13 RESET OUT_B VDD}
-    {done_p1 sg13_lv_pmos 2.0 0.13 DONE_P1 SET_B VDD}
-    {done_p2 sg13_lv_pmos 2.0 0.13 DONE_RAW T_B DONE_P1}
-    {done_p3 sg13_lv_pmos 2.0 0.13 DONE_P2 RESET_B VDD}
-    {done_p4 sg13_lv_pmos 2.0 0.13 DONE_RAW T DONE_P2}
-    {delay1_p sg13_lv_pmos 0.6 0.25 DELAY1 DONE_RAW VDD}
-    {delay2_p sg13_lv_pmos 0.6 0.25 DELAY2 DELAY1 VDD}
-    {nand_p1 sg13_lv_pmos 1.0 0.13 DONE_B DONE_RAW VDD}
-    {nand_p2 sg13_lv_pmos 1.0 0.13 DONE_B DELAY2 VDD}
-    {drive_p sg13_lv_pmos 2.0 0.13 DONE DONE_B VDD}
+
+# Output buffers and SR latch, then DONE
+mirrored_pair {
+    {{buffer_set_n sg13_lv_nmos 0.5 0.13 SET OUT_A VSS}
+     {buffer_set_p sg13_lv_pmos 0.5 0.13 SET OUT_A VDD}}
+    {{buffer_setb_n sg13_lv_nmos 0.5 0.13 SET_B SET VSS}
+     {buffer_setb_p sg13_lv_pmos 1.0 0.13 SET_B SET VDD}}
+    {{t_set_n sg13_lv_nmos 1.0 0.13 STACK_T SET_B VSS}
+     {t_set_p sg13_lv_pmos 1.0 0.13 T SET_B VDD}}
+    {{t_feed_n sg13_lv_nmos 1.0 0.13 T T_B STACK_T}
+     {t_feed_p sg13_lv_pmos 1.0 0.13 T T_B VDD}}
+} {
+    {{done_n1 sg13_lv_nmos 1.0 0.13 DONE_RAW SET_B DONE_N}
+     {done_p1 sg13_lv_pmos 2.0 0.13 DONE_P1 SET_B VDD}}
+    {{done_n2 sg13_lv_nmos 1.0 0.13 DONE_RAW T_B DONE_N}
+     {done_p2 sg13_lv_pmos 2.0 0.13 DONE_RAW T_B DONE_P1}}
+    {{done_n3 sg13_lv_nmos 1.0 0.13 DONE_N RESET_B VSS}
+     {done_p3 sg13_lv_pmos 2.0 0.13 DONE_P2 RESET_B VDD}}
+    {{done_n4 sg13_lv_nmos 1.0 0.13 DONE_N T VSS}
+     {done_p4 sg13_lv_pmos 2.0 0.13 DONE_RAW T DONE_P2}}
+    {{delay1_n sg13_lv_nmos 0.3 0.25 DELAY1 DONE_RAW VSS}
+     {delay1_p sg13_lv_pmos 0.6 0.25 DELAY1 DONE_RAW VDD}}
+    {{delay2_n sg13_lv_nmos 0.3 0.25 DELAY2 DELAY1 VSS}
+     {delay2_p sg13_lv_pmos 0.6 0.25 DELAY2 DELAY1 VDD}}
+    {{nand_n1 sg13_lv_nmos 1.0 0.13 DONE_B DONE_RAW DONE_STACK}
+     {nand_p1 sg13_lv_pmos 1.0 0.13 DONE_B DONE_RAW VDD}}
+    {{nand_n2 sg13_lv_nmos 1.0 0.13 DONE_STACK DELAY2 VSS}
+     {nand_p2 sg13_lv_pmos 1.0 0.13 DONE_B DELAY2 VDD}}
+    {{drive_n sg13_lv_nmos 1.0 0.13 DONE DONE_B VSS}
+     {drive_p sg13_lv_pmos 2.0 0.13 DONE DONE_B VDD}}
 }
 finish_cell {VDD VSS A B SPARE1 SPARE2 HOLD LATCH T DONE INTEGRATE_A INTEGRATE_B INTEGRATE_SPARE1 INTEGRATE_SPARE2 SHIFT}
 
