@@ -26,14 +26,15 @@ The comparator weighs INTEGRATE_A against INTEGRATE_B, which stay frozen from th
 SPARE1 and SPARE2 load the reference mirrors' spare outputs exactly like a data copy, and nothing reads them.} 500 -1300 0 0 0.25 0.25 {}
 T {The integrating and shift capacitors of the four nodes are a separate block, one for each threshold
 (integrating_capacitors_15u, _7u5 and _3u75), on the ports INTEGRATE_A to INTEGRATE_SPARE2 and SHIFT.
-At tt a node holds 52.9 fF of its own devices and wires, with a copy drain on the port.} 500 -1120 0 0 0.25 0.25 {}
+At tt a node holds 51.4 fF of its own devices and wires, with a copy drain on the port.} 500 -1120 0 0 0.25 0.25 {}
 T {Sequence at LATCH rising: the PMOS pass halves open, the pre-amplifier fires, SHIFT falls and moves every frozen node
 down by about 21 % of VDD, the NMOS pass halves open, then the dump switches close. T = 1 when INTEGRATE_A is below INTEGRATE_B.} 500 -940 0 0 0.25 0.25 {}
-T {Offset at the inputs from the kit's Pelgrom figures (3.9 mV um NMOS, 2.2 mV um PMOS) and the measured share of each pair
-that reaches the inputs: input pair 1.23 mV x 0.90, second pair 5.03 mV x 0.50, cross NMOS 4.11 mV x 0.50,
-cross PMOS 3.28 mV x 0.10, together 3.45 mV sigma. A 30-sample Monte Carlo at tt with B at 0.22 V gave 4.94 mV,
-which adds the length and current-factor terms. With 66 fF at 3.75 uA and a 3.85 ns window that is 85 nA, 2.3 % of 3.75 uA,
-against a 0.7 % budget: the shift keeps the pair in strong inversion at tt, so the pre-amplifier's gain to the second stage is about 2.} 500 -840 0 0 0.25 0.25 {}
+T {Offset at the inputs, 30 fixed seeds at tt with the kit's mismatch, B at 0.22 V, trip point found by bisection to 0.04 mV:
+3.40 mV sigma, mean 0.97 mV (5.10 mV with the former 6u tail and 3u/0.4u second pair). With 66 fF at 3.75 uA and a 3.85 ns window
+that is 58 nA, 1.6 % of 3.75 uA, against a 0.7 % budget. Of the former 5.1 mV, 16 samples with one pair's mismatch at a time gave
+3.2 mV from the input pair, 2.8 mV from the second pair, 2.0 mV from the cross NMOS, 0.6 mV from the cross PMOS and 0.7 mV
+from all other devices. The input pair's share is mostly its 2 nm length mismatch, which acts on the current factor while the
+shift holds the pair in strong inversion at tt, and the pre-amplifier's gain to the second stage is only about 2.} 500 -840 0 0 0.25 0.25 {}
 T {Front ends: A and B from the copies, SPARE1 and SPARE2 from the reference mirrors' spare outputs} 40 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=MA_PASS_N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l1 sig_type=std_logic lab=A}
@@ -133,7 +134,7 @@ C {lab_pin.sym} 3180 20 0 0 {name=l80 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 3220 50 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3220 20 0 1 {name=l82 sig_type=std_logic lab=VSS}
 T {Spare inputs' dummy input devices} 40 440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 560 0 0 {name=MSPARE1_DUMMY l=0.4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 560 0 0 {name=MSPARE1_DUMMY l=0.4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 530 0 1 {name=l89 sig_type=std_logic lab=DUMMY_TAIL_SPARE1}
 C {lab_pin.sym} 180 560 0 0 {name=l90 sig_type=std_logic lab=INTEGRATE_SPARE1}
 C {lab_pin.sym} 220 590 0 1 {name=l91 sig_type=std_logic lab=DUMMY_SPARE1}
@@ -142,8 +143,8 @@ T {Dummy input device: the input pair's
 W and L, gate on the spare node, its own
 tail replica and drain reset, so it sits
 in the pair's state while LATCH is low.
-The spare node measures 76.50 fF against
-76.56 fF on A at tt with a 2u x 6u integrating capacitor.} 140 610 0 0 0.2 0.2 {}
+The spare node measures 59.85 fF against
+60.03 fF on A at tt with the 3.75 uA array.} 140 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 560 0 0 {name=MSPARE1_DUMMY_RESET l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 530 0 1 {name=l93 sig_type=std_logic lab=DUMMY_SPARE1}
 C {lab_pin.sym} 480 560 0 0 {name=l94 sig_type=std_logic lab=LATCH_LATE}
@@ -151,15 +152,15 @@ C {lab_pin.sym} 520 590 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 560 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {Drain reset, as the
 pair's drain resets} 440 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 560 0 0 {name=MSPARE1_DUMMY_TAIL l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 560 0 0 {name=MSPARE1_DUMMY_TAIL l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 530 0 1 {name=l97 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 560 0 0 {name=l98 sig_type=std_logic lab=LATCH_LATE}
 C {lab_pin.sym} 820 590 0 1 {name=l99 sig_type=std_logic lab=DUMMY_TAIL_SPARE1}
 C {lab_pin.sym} 820 560 0 1 {name=l100 sig_type=std_logic lab=VDD}
-T {Tail replica, 3u:
-half the 6u tail,
+T {Tail replica, 0.9u:
+half the 1.8u tail,
 which serves two devices} 740 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 560 0 0 {name=MSPARE2_DUMMY l=0.4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 560 0 0 {name=MSPARE2_DUMMY l=0.4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 530 0 1 {name=l101 sig_type=std_logic lab=DUMMY_TAIL_SPARE2}
 C {lab_pin.sym} 1080 560 0 0 {name=l102 sig_type=std_logic lab=INTEGRATE_SPARE2}
 C {lab_pin.sym} 1120 590 0 1 {name=l103 sig_type=std_logic lab=DUMMY_SPARE2}
@@ -170,7 +171,7 @@ C {lab_pin.sym} 1420 530 0 1 {name=l105 sig_type=std_logic lab=DUMMY_SPARE2}
 C {lab_pin.sym} 1380 560 0 0 {name=l106 sig_type=std_logic lab=LATCH_LATE}
 C {lab_pin.sym} 1420 590 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 560 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 560 0 0 {name=MSPARE2_DUMMY_TAIL l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 560 0 0 {name=MSPARE2_DUMMY_TAIL l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 530 0 1 {name=l109 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1680 560 0 0 {name=l110 sig_type=std_logic lab=LATCH_LATE}
 C {lab_pin.sym} 1720 590 0 1 {name=l111 sig_type=std_logic lab=DUMMY_TAIL_SPARE2}
@@ -242,25 +243,30 @@ C {lab_pin.sym} 2880 1100 0 0 {name=l150 sig_type=std_logic lab=LATCH_LATE}
 C {lab_pin.sym} 2920 1130 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2920 1100 0 1 {name=l152 sig_type=std_logic lab=VSS}
 T {Dynamic pre-amplifier and NMOS StrongARM} 40 1520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1640 0 0 {name=MTAIL l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1640 0 0 {name=MTAIL l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1610 0 1 {name=l153 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 1640 0 0 {name=l154 sig_type=std_logic lab=LATCH_B}
 C {lab_pin.sym} 220 1670 0 1 {name=l155 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 220 1640 0 1 {name=l156 sig_type=std_logic lab=VDD}
 T {Pre-amplifier tail, fired by LATCH_B.
-W = 6u: 4u cost 0.07 ns at B = 0.45 V,
-ss, -40 C, 1.03 V.} 140 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1640 0 0 {name=MINPUT_A l=0.4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+W = 1.8u limits the pair's current at tt,
+which runs it nearer moderate inversion:
+6u gave 5.1 mV of offset, 1.8u 3.5 mV
+with the sizes below. 1.5u cost 0.09 ns
+more at B = 0.45 V, ss, -40 C, 1.03 V.} 140 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1640 0 0 {name=MINPUT_A l=0.4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1610 0 1 {name=l157 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 480 1640 0 0 {name=l158 sig_type=std_logic lab=INTEGRATE_A}
 C {lab_pin.sym} 520 1670 0 1 {name=l159 sig_type=std_logic lab=STAGE_A}
 C {lab_pin.sym} 520 1640 0 1 {name=l160 sig_type=std_logic lab=VDD}
 T {Input pair, separate instances. WL = 6.4 um2:
 0.87 mV per device, 1.23 mV for the pair.
-L = 0.4u holds the kit's 2 nm length mismatch
-to 0.5 % of the current factor. 0.90 mV/mV of
-its mismatch reaches the inputs.} 440 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1640 0 0 {name=MINPUT_B l=0.4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+Its 2 nm length mismatch moves the trip point
+by 2.2 mV per device with a 6u tail and 1.6 mV
+with a weaker one, as the pair sits in strong
+inversion at tt. ng = 2 shares the drains and
+sources: 0.07 ns less at ss, -40 C.} 440 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1640 0 0 {name=MINPUT_B l=0.4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1610 0 1 {name=l161 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 780 1640 0 0 {name=l162 sig_type=std_logic lab=INTEGRATE_B}
 C {lab_pin.sym} 820 1670 0 1 {name=l163 sig_type=std_logic lab=STAGE_B}
@@ -286,42 +292,45 @@ C {lab_pin.sym} 1720 1640 0 1 {name=l176 sig_type=std_logic lab=VSS}
 T {Second-stage tail 8u, fired
 one inverter after the
 pre-amplifier} 1640 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1640 0 0 {name=MSECOND_A l=0.4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1640 0 0 {name=MSECOND_A l=0.45u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1610 0 1 {name=l177 sig_type=std_logic lab=CROSS_A}
 C {lab_pin.sym} 1980 1640 0 0 {name=l178 sig_type=std_logic lab=STAGE_A}
 C {lab_pin.sym} 2020 1670 0 1 {name=l179 sig_type=std_logic lab=TAIL2}
 C {lab_pin.sym} 2020 1640 0 1 {name=l180 sig_type=std_logic lab=VSS}
-T {Second pair, WL = 1.2 um2:
-3.6 mV per device, 0.50 mV/mV
-of it reaches the inputs. L = 0.4u
-for the length mismatch.} 1940 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1640 0 0 {name=MSECOND_B l=0.4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Second pair, WL = 1.6 um2:
+3.1 mV per device, about 0.45 mV/mV
+of it reaches the inputs. L = 0.45u
+for the length mismatch, ng = 2 for
+less junction load on CROSS.} 1940 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1640 0 0 {name=MSECOND_B l=0.45u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 1610 0 1 {name=l181 sig_type=std_logic lab=CROSS_B}
 C {lab_pin.sym} 2280 1640 0 0 {name=l182 sig_type=std_logic lab=STAGE_B}
 C {lab_pin.sym} 2320 1670 0 1 {name=l183 sig_type=std_logic lab=TAIL2}
 C {lab_pin.sym} 2320 1640 0 1 {name=l184 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1640 0 0 {name=MLATCH_NA l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1640 0 0 {name=MLATCH_NA l=0.3u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 1610 0 1 {name=l185 sig_type=std_logic lab=OUT_A}
 C {lab_pin.sym} 2580 1640 0 0 {name=l186 sig_type=std_logic lab=OUT_B}
 C {lab_pin.sym} 2620 1670 0 1 {name=l187 sig_type=std_logic lab=CROSS_A}
 C {lab_pin.sym} 2620 1640 0 1 {name=l188 sig_type=std_logic lab=VSS}
 T {Cross NMOS, WL = 1.8 um2:
-2.9 mV per device, 0.50 mV/mV
-reaches the inputs} 2540 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1640 0 0 {name=MLATCH_NB l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+2.9 mV per device, 0.3 to 0.5 mV/mV
+reaches the inputs. ng = 2 for less
+junction load on OUT and CROSS.} 2540 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1640 0 0 {name=MLATCH_NB l=0.3u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 1610 0 1 {name=l189 sig_type=std_logic lab=OUT_B}
 C {lab_pin.sym} 2880 1640 0 0 {name=l190 sig_type=std_logic lab=OUT_A}
 C {lab_pin.sym} 2920 1670 0 1 {name=l191 sig_type=std_logic lab=CROSS_B}
 C {lab_pin.sym} 2920 1640 0 1 {name=l192 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1640 0 0 {name=MLATCH_PA l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1640 0 0 {name=MLATCH_PA l=0.3u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 1610 0 1 {name=l193 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3180 1640 0 0 {name=l194 sig_type=std_logic lab=OUT_B}
 C {lab_pin.sym} 3220 1670 0 1 {name=l195 sig_type=std_logic lab=OUT_A}
 C {lab_pin.sym} 3220 1640 0 1 {name=l196 sig_type=std_logic lab=VDD}
 T {Cross PMOS, WL = 0.9 um2:
 2.3 mV per device, 0.10 mV/mV
-reaches the inputs} 3140 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1640 0 0 {name=MLATCH_PB l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+reaches the inputs. ng = 2 as
+the cross NMOS.} 3140 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1640 0 0 {name=MLATCH_PB l=0.3u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 1610 0 1 {name=l197 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3480 1640 0 0 {name=l198 sig_type=std_logic lab=OUT_A}
 C {lab_pin.sym} 3520 1670 0 1 {name=l199 sig_type=std_logic lab=OUT_B}
@@ -350,7 +359,7 @@ C {lab_pin.sym} 480 2060 0 0 {name=l214 sig_type=std_logic lab=LATCH_BUFFERED}
 C {lab_pin.sym} 520 2090 0 1 {name=l215 sig_type=std_logic lab=CROSS_B}
 C {lab_pin.sym} 520 2060 0 1 {name=l216 sig_type=std_logic lab=VDD}
 T {Output buffers and SR latch of two NAND gates} 40 2480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2600 0 0 {name=MBUFFER_SET_P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2600 0 0 {name=MBUFFER_SET_P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2570 0 1 {name=l217 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 2600 0 0 {name=l218 sig_type=std_logic lab=OUT_A}
 C {lab_pin.sym} 220 2630 0 1 {name=l219 sig_type=std_logic lab=SET}
@@ -359,13 +368,15 @@ T {Output buffers, equal loads
 on OUT_A and OUT_B whatever
 T holds. Fed straight into the
 latch, the latch's state flipped
-decisions within 3 mV.} 140 2650 0 0 0.2 0.2 {}
+decisions within 3 mV. PMOS 1.5u
+trips early on a falling OUT:
+0.1 ns less at ss, -40 C.} 140 2650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 2600 0 0 {name=MBUFFER_SET_N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 2570 0 1 {name=l221 sig_type=std_logic lab=SET}
 C {lab_pin.sym} 480 2600 0 0 {name=l222 sig_type=std_logic lab=OUT_A}
 C {lab_pin.sym} 520 2630 0 1 {name=l223 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 2600 0 1 {name=l224 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2600 0 0 {name=MBUFFER_RESET_P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2600 0 0 {name=MBUFFER_RESET_P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 2570 0 1 {name=l225 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 2600 0 0 {name=l226 sig_type=std_logic lab=OUT_B}
 C {lab_pin.sym} 820 2630 0 1 {name=l227 sig_type=std_logic lab=RESET}
@@ -381,8 +392,9 @@ C {lab_pin.sym} 1380 2600 0 0 {name=l234 sig_type=std_logic lab=SET}
 C {lab_pin.sym} 1420 2630 0 1 {name=l235 sig_type=std_logic lab=SET_B}
 C {lab_pin.sym} 1420 2600 0 1 {name=l236 sig_type=std_logic lab=VDD}
 T {Second buffer, drives
-the latch and DONE gate} 1340 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2600 0 0 {name=MBUFFER_SETB_N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+the latch and DONE gate.
+NMOS 1u for a fast fall.} 1340 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2600 0 0 {name=MBUFFER_SETB_N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 2570 0 1 {name=l237 sig_type=std_logic lab=SET_B}
 C {lab_pin.sym} 1680 2600 0 0 {name=l238 sig_type=std_logic lab=SET}
 C {lab_pin.sym} 1720 2630 0 1 {name=l239 sig_type=std_logic lab=VSS}
@@ -392,7 +404,7 @@ C {lab_pin.sym} 2020 2570 0 1 {name=l241 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 2600 0 0 {name=l242 sig_type=std_logic lab=RESET}
 C {lab_pin.sym} 2020 2630 0 1 {name=l243 sig_type=std_logic lab=RESET_B}
 C {lab_pin.sym} 2020 2600 0 1 {name=l244 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 2600 0 0 {name=MBUFFER_RESETB_N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 2600 0 0 {name=MBUFFER_RESETB_N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 2570 0 1 {name=l245 sig_type=std_logic lab=RESET_B}
 C {lab_pin.sym} 2280 2600 0 0 {name=l246 sig_type=std_logic lab=RESET}
 C {lab_pin.sym} 2320 2630 0 1 {name=l247 sig_type=std_logic lab=VSS}

@@ -39,7 +39,7 @@ Each failure met while building the read path, with its cause and the fix. All r
 | A dummy with source and drain at VSS loaded its spare node with 4.2 fF (5.8 %) more than the input device loads A (tt, schematic). | The input pair is not fully off while LATCH is low: its tail floats near the input level. | Each dummy has its own half-size tail replica and drain reset: 76.50 fF on the spare node against 76.56 fF on A. |
 | LATCH to DONE was 2.0 to 2.1 ns at ss_cold with the four-stage DONE delay (study deck, schematic). | The delay took about 0.35 ns of it there. | Two stages of L = 0.25u: DONE still rises 0.34 ns after T at tt and 0.24 ns at ff_hot (comparator bench, schematic). |
 | The comparator bench's sign check counted a wrong decision in every case. | In ngspice's control language, > and < in let and if are file redirections. | The bench compares with gt and lt. |
-| The comparator's offset is 4.94 mV sigma at the inputs in 30 samples at tt with B at 0.22 V, 85 nA or 2.3 % of 3.75 uA against a 0.7 % budget (study deck, schematic). The old comparator gave 3.74 mV at 42 fF, about 1.1 %, in the same deck. | The shift holds the pre-amplifier in strong inversion at tt, so its gain to the second stage is about 2, and the second pair and cross NMOS reach the inputs at 0.5 mV/mV. The node's fixed 53 fF keeps B at 0.22 V at the 3.75 uA threshold. | Open. |
+| The comparator's offset is 4.94 mV sigma at the inputs in 30 samples at tt with B at 0.22 V, 85 nA or 2.3 % of 3.75 uA against a 0.7 % budget (study deck, schematic). The old comparator gave 3.74 mV at 42 fF, about 1.1 %, in the same deck. | The shift holds the pre-amplifier in strong inversion at tt, so its gain to the second stage is about 2, and the second pair and cross NMOS reach the inputs at 0.5 mV/mV. The input pair's 2 nm length mismatch moves the trip point by 2.2 mV per device, as it acts on the current factor in strong inversion. | Partly fixed: a 1.8u pre-amplifier tail, a 3.5u/0.45u second pair, two fingers on the pair and latch devices and faster output buffers give 3.40 mV sigma, mean 0.97 mV, in 30 samples (bisection deck, tt, schematic), 58 nA or 1.6 % of 3.75 uA, with the comparator bench at 1.89 ns at ss_cold and 1.56 ns at fs_cold. Open: still over the budget. The attempts are listed below. |
 
 ## Sequencer and synthesis
 
@@ -77,3 +77,26 @@ Each attempt ran the 30 fixed-seed samples of the offset bench at tt, or the fai
 | MIM and rppd replaced by ideal elements (a test copy only) | no change |
 
 Every stop fell 0.1 to 0.5 ns after a clock edge, while the flip-flops and what they drive switched, and most after the edge that raises LATCH. A maximum step of 50 or 70 ps in place of 100 ps also ran through each failing read and ripple deck that was tried, at 1.4 to 2 times the CPU time.
+
+## Attempts on the comparator's offset
+
+Each attempt ran the comparator alone with the kit's mismatch at tt, B at 0.22 V, A found by bisection after one decision on the same inputs, 16 fixed seeds unless 30 are named, and the comparator bench's deck at ss_cold for the decision time (schematic). The first row is the comparator before these attempts.
+
+| Attempt | Offset sigma | Decision at ss_cold | Kept or rejected |
+|---|---|---|---|
+| 6u tail, 16u/0.4u pair, 3u/0.4u second pair (30 seeds) | 5.10 mV | 1.95 ns | starting point |
+| Mismatch on one pair at a time | input pair 3.19 mV, second pair 2.83, cross NMOS 1.96, cross PMOS 0.63, all others 0.68 | | measure only |
+| 3u tail | 4.53 mV | 1.98 ns | rejected, little gain |
+| 2u tail | 4.02 mV | 2.04 ns | rejected, too slow alone |
+| 1.5u tail | 3.80 mV | 2.13 ns | rejected, too slow alone |
+| Tail fired by SHIFT, so the pair starts after the shift | 5.62 mV | 2.00 ns | rejected: the pair starts deeper in strong inversion |
+| 0.5u or 1u tail on LATCH_B and a 6u tail on LATCH_LATE | 5.2 to 5.5 mV | 1.99 to 2.02 ns | rejected: the strong phase sets the decision |
+| 21u/0.3u pair, same gate area, 1.5u tail | 3.22 mV | 2.24 ns | rejected, too slow |
+| 10 fF more on each STAGE node | second pair still 0.47 mV/mV at the inputs | | rejected, no gain |
+| 4.5u/0.6u second pair with a 1.5u tail | 3.44 mV | 2.17 ns | rejected, too slow |
+| 8u/0.45u cross NMOS with a 1.5u tail | 3.93 mV | 2.15 ns | rejected, too slow |
+| Two fingers on the input pair | | 0.07 ns less | kept |
+| Output buffer PMOS 1.5u, second buffer NMOS 1u | | 0.14 ns less | kept |
+| SR latch and second buffer at 2u, or a larger LATCH buffer and shift driver | | no gain | rejected |
+| 1.8u tail, 3.5u/0.45u second pair, the kept speed changes (30 seeds) | 3.40 mV | 1.89 ns | kept |
+| The same with a 1.5u tail (30 seeds) | 3.39 mV | 1.97 ns | rejected, no margin for extraction |
