@@ -251,7 +251,7 @@ C {lab_pin.sym} 220 1640 0 1 {name=l156 sig_type=std_logic lab=VDD}
 T {Pre-amplifier tail, fired by LATCH_B.
 W = 1.8u limits the pair's current at tt,
 which runs it nearer moderate inversion:
-6u gave 5.1 mV of offset, 1.8u 3.5 mV
+6u gave 5.1 mV of offset, 1.8u 3.4 mV
 with the sizes below. 1.5u cost 0.09 ns
 more at B = 0.45 V, ss, -40 C, 1.03 V.} 140 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1640 0 0 {name=MINPUT_A l=0.4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
