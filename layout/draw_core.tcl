@@ -595,7 +595,7 @@ mirrored_pair {
     {{spare1_pass_n sg13_lv_nmos 2.0 0.13 SPARE1 LATCH_LATE INTEGRATE_SPARE1}
      {spare1_pass_p sg13_lv_pmos 2.0 0.13 SPARE1 LATCH_BUFFERED INTEGRATE_SPARE1}}
     {{spare1_dump sg13_lv_nmos 0.5 0.13 SPARE1 DUMP VSS}
-     {spare1_dummy_tail sg13_lv_pmos 3.0 0.13 DUMMY_TAIL_SPARE1 LATCH_LATE VDD}}
+     {spare1_dummy_tail sg13_lv_pmos 0.9 0.13 DUMMY_TAIL_SPARE1 LATCH_LATE VDD}}
     {{spare1_dummy_reset sg13_lv_nmos 0.3 0.13 DUMMY_SPARE1 LATCH_LATE VSS}
      {spare1_dummy_2 sg13_lv_pmos 8.0 0.4 DUMMY_SPARE1 INTEGRATE_SPARE1 DUMMY_TAIL_SPARE1}}
     {{a_pass_n sg13_lv_nmos 2.0 0.13 A LATCH_LATE INTEGRATE_A}
@@ -623,12 +623,15 @@ mirrored_pair {
     {{stage_reset_a sg13_lv_nmos 0.3 0.13 STAGE_A LATCH_B VSS}
      {spare1_dummy_1 sg13_lv_pmos 8.0 0.4 DUMMY_SPARE1 INTEGRATE_SPARE1 DUMMY_TAIL_SPARE1}}
     {- {precharge_xa sg13_lv_pmos 1.0 0.13 CROSS_A LATCH_BUFFERED VDD}}
-    {{latch_na sg13_lv_nmos 6.0 0.3 OUT_A OUT_B CROSS_A}
+    {{latch_na_1 sg13_lv_nmos 3.0 0.3 OUT_A OUT_B CROSS_A}
      {precharge_oa sg13_lv_pmos 1.0 0.13 OUT_A LATCH_BUFFERED VDD}}
-    {{second_a sg13_lv_nmos 3.0 0.4 CROSS_A STAGE_A TAIL2}
-     {latch_pa sg13_lv_pmos 3.0 0.3 OUT_A OUT_B VDD}}
+    {{latch_na_2 sg13_lv_nmos 3.0 0.3 OUT_A OUT_B CROSS_A}
+     {latch_pa_1 sg13_lv_pmos 1.5 0.3 OUT_A OUT_B VDD}}
+    {{second_a_1 sg13_lv_nmos 1.75 0.45 CROSS_A STAGE_A TAIL2}
+     {latch_pa_2 sg13_lv_pmos 1.5 0.3 OUT_A OUT_B VDD}}
+    {{second_a_2 sg13_lv_nmos 1.75 0.45 CROSS_A STAGE_A TAIL2} -}
     {{tail2_half sg13_lv_nmos 4.0 0.13 TAIL2 LATCH_BUFFERED VSS}
-     {tail_half sg13_lv_pmos 3.0 0.13 TAIL LATCH_B VDD}}
+     {tail_half sg13_lv_pmos 0.9 0.13 TAIL LATCH_B VDD}}
     {- {input_a_1 sg13_lv_pmos 4.0 0.4 STAGE_A INTEGRATE_A TAIL}}
     {- {input_b_1 sg13_lv_pmos 4.0 0.4 STAGE_B INTEGRATE_B TAIL}}
 }
@@ -636,8 +639,8 @@ mirrored_pair {
 # Output buffers and SR latch, then DONE
 mirrored_pair {
     {{buffer_set_n sg13_lv_nmos 0.5 0.13 SET OUT_A VSS}
-     {buffer_set_p sg13_lv_pmos 0.5 0.13 SET OUT_A VDD}}
-    {{buffer_setb_n sg13_lv_nmos 0.5 0.13 SET_B SET VSS}
+     {buffer_set_p sg13_lv_pmos 1.5 0.13 SET OUT_A VDD}}
+    {{buffer_setb_n sg13_lv_nmos 1.0 0.13 SET_B SET VSS}
      {buffer_setb_p sg13_lv_pmos 1.0 0.13 SET_B SET VDD}}
     {{t_set_n sg13_lv_nmos 1.0 0.13 STACK_T SET_B VSS}
      {t_set_p sg13_lv_pmos 1.0 0.13 T SET_B VDD}}
@@ -750,6 +753,6 @@ proc capacitor_array {name main shift} {
     writeall force
     gds write $::top.gds
 }
-capacitor_array integrating_capacitors_15u {9.0 6.0 2} {3.3 6.0 2}
-capacitor_array integrating_capacitors_7u5 {3.4 6.0 2} {2.0 4.86 2}
-capacitor_array integrating_capacitors_3u75 {2.0 3.42 1} {2.0 4.63 1}
+capacitor_array integrating_capacitors_15u {9.09 6.0 2} {3.3 6.0 2}
+capacitor_array integrating_capacitors_7u5 {3.49 6.0 2} {2.0 4.86 2}
+capacitor_array integrating_capacitors_3u75 {2.0 3.92 1} {2.0 4.63 1}

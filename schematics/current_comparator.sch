@@ -556,28 +556,3 @@ C {lab_pin.sym} 1120 3950 0 1 {name=l349 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 1080 3980 0 0 {name=l350 sig_type=std_logic lab=DONE_B}
 C {lab_pin.sym} 1120 4010 0 1 {name=l351 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 3980 0 1 {name=l352 sig_type=std_logic lab=VSS}
-T {Wire load estimates} 40 4400 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 200 4520 0 0 {name=CW_TAIL model=cap_cmim w=0.82e-6 l=0.82e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 4490 0 0 {name=l353 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 200 4550 0 0 {name=l354 sig_type=std_logic lab=VSS}
-T {Wire load estimates
-on the inner nodes,
-1 fF each} 140 4570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 4520 0 0 {name=CW_STAGE_A model=cap_cmim w=0.82e-6 l=0.82e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 4490 0 0 {name=l355 sig_type=std_logic lab=STAGE_A}
-C {lab_pin.sym} 500 4550 0 0 {name=l356 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 4520 0 0 {name=CW_STAGE_B model=cap_cmim w=0.82e-6 l=0.82e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 4490 0 0 {name=l357 sig_type=std_logic lab=STAGE_B}
-C {lab_pin.sym} 800 4550 0 0 {name=l358 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1100 4520 0 0 {name=CW_OUT_A model=cap_cmim w=0.82e-6 l=0.82e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 4490 0 0 {name=l359 sig_type=std_logic lab=OUT_A}
-C {lab_pin.sym} 1100 4550 0 0 {name=l360 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1400 4520 0 0 {name=CW_OUT_B model=cap_cmim w=0.82e-6 l=0.82e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 4490 0 0 {name=l361 sig_type=std_logic lab=OUT_B}
-C {lab_pin.sym} 1400 4550 0 0 {name=l362 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1700 4520 0 0 {name=CW_CROSS_A model=cap_cmim w=0.82e-6 l=0.82e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 4490 0 0 {name=l363 sig_type=std_logic lab=CROSS_A}
-C {lab_pin.sym} 1700 4550 0 0 {name=l364 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2000 4520 0 0 {name=CW_CROSS_B model=cap_cmim w=0.82e-6 l=0.82e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 4490 0 0 {name=l365 sig_type=std_logic lab=CROSS_B}
-C {lab_pin.sym} 2000 4550 0 0 {name=l366 sig_type=std_logic lab=VSS}
