@@ -37,7 +37,7 @@ end
 
 save v($cell_node) v($latch_node) v($decision_node) v($a_node) v($b_node)
 echo "offset: read 0 at $&start_resistance Ohm"
-tran 20p $&tstop 0 250p
+tran 20p $&tstop 0 100p
 
 * Search state
 let scaled = vector(reads)*0

@@ -7,7 +7,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(se) v($latch_node) v(valid) v(d0) v(d1) v(bl) $integrating_nodes
 echo "read: transient to $&tstop s"
-tran 20p $&tstop 0 250p
+tran 20p $&tstop 0 100p
 let a1 = v($integrating_nodes[1])
 let b1 = v($integrating_nodes[2])
 let a2 = v($integrating_nodes[3])
