@@ -624,7 +624,7 @@ mirrored_pair {
      {spare1_dummy_1 sg13_lv_pmos 8.0 0.4 DUMMY_SPARE1 INTEGRATE_SPARE1 DUMMY_TAIL_SPARE1}}
     {- {precharge_xa sg13_lv_pmos 1.0 0.13 CROSS_A LATCH_BUFFERED VDD}}
     {{latch_na_1 sg13_lv_nmos 3.0 0.3 OUT_A OUT_B CROSS_A}
-     {precharge_oa sg13_lv_pmos 1.0 0.13 OUT_A LATCH_BUFFERED VDD}}
+     {precharge_oa sg13_lv_pmos 3.0 0.13 OUT_A LATCH_BUFFERED VDD}}
     {{latch_na_2 sg13_lv_nmos 3.0 0.3 OUT_A OUT_B CROSS_A}
      {latch_pa_1 sg13_lv_pmos 1.5 0.3 OUT_A OUT_B VDD}}
     {{second_a_1 sg13_lv_nmos 1.75 0.45 CROSS_A STAGE_A TAIL2}
@@ -640,11 +640,11 @@ mirrored_pair {
 mirrored_pair {
     {{buffer_set_n sg13_lv_nmos 0.5 0.13 SET OUT_A VSS}
      {buffer_set_p sg13_lv_pmos 1.5 0.13 SET OUT_A VDD}}
-    {{buffer_setb_n sg13_lv_nmos 1.0 0.13 SET_B SET VSS}
+    {{buffer_setb_n sg13_lv_nmos 2.0 0.13 SET_B SET VSS}
      {buffer_setb_p sg13_lv_pmos 1.0 0.13 SET_B SET VDD}}
-    {{t_set_n sg13_lv_nmos 1.0 0.13 STACK_T SET_B VSS}
-     {t_set_p sg13_lv_pmos 1.0 0.13 T SET_B VDD}}
-    {{t_feed_n sg13_lv_nmos 1.0 0.13 T T_B STACK_T}
+    {{t_set_n sg13_lv_nmos 2.0 0.13 STACK_T SET_B VSS}
+     {t_set_p sg13_lv_pmos 2.0 0.13 T SET_B VDD}}
+    {{t_feed_n sg13_lv_nmos 2.0 0.13 T T_B STACK_T}
      {t_feed_p sg13_lv_pmos 1.0 0.13 T T_B VDD}}
 } {
     {{done_n1 sg13_lv_nmos 1.0 0.13 DONE_RAW SET_B DONE_N}
@@ -655,10 +655,10 @@ mirrored_pair {
      {done_p3 sg13_lv_pmos 2.0 0.13 DONE_P2 RESET_B VDD}}
     {{done_n4 sg13_lv_nmos 1.0 0.13 DONE_N T VSS}
      {done_p4 sg13_lv_pmos 2.0 0.13 DONE_RAW T DONE_P2}}
-    {{delay1_n sg13_lv_nmos 0.3 0.25 DELAY1 DONE_RAW VSS}
-     {delay1_p sg13_lv_pmos 0.6 0.25 DELAY1 DONE_RAW VDD}}
-    {{delay2_n sg13_lv_nmos 0.3 0.25 DELAY2 DELAY1 VSS}
-     {delay2_p sg13_lv_pmos 0.6 0.25 DELAY2 DELAY1 VDD}}
+    {{delay1_n sg13_lv_nmos 0.3 0.13 DELAY1 DONE_RAW VSS}
+     {delay1_p sg13_lv_pmos 0.6 0.13 DELAY1 DONE_RAW VDD}}
+    {{delay2_n sg13_lv_nmos 0.3 0.13 DELAY2 DELAY1 VSS}
+     {delay2_p sg13_lv_pmos 0.6 0.13 DELAY2 DELAY1 VDD}}
     {{nand_n1 sg13_lv_nmos 1.0 0.13 DONE_B DONE_RAW DONE_STACK}
      {nand_p1 sg13_lv_pmos 1.0 0.13 DONE_B DONE_RAW VDD}}
     {{nand_n2 sg13_lv_nmos 1.0 0.13 DONE_STACK DELAY2 VSS}

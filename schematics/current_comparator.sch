@@ -335,15 +335,18 @@ C {lab_pin.sym} 3520 1610 0 1 {name=l197 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3480 1640 0 0 {name=l198 sig_type=std_logic lab=OUT_A}
 C {lab_pin.sym} 3520 1670 0 1 {name=l199 sig_type=std_logic lab=OUT_B}
 C {lab_pin.sym} 3520 1640 0 1 {name=l200 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 1640 0 0 {name=MPRE_OA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 1640 0 0 {name=MPRE_OA l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 1610 0 1 {name=l201 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3780 1640 0 0 {name=l202 sig_type=std_logic lab=LATCH_BUFFERED}
 C {lab_pin.sym} 3820 1670 0 1 {name=l203 sig_type=std_logic lab=OUT_A}
 C {lab_pin.sym} 3820 1640 0 1 {name=l204 sig_type=std_logic lab=VDD}
-T {Precharge to VDD while
-LATCH is low, minimum
-size on fast nodes} 3740 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4100 1640 0 0 {name=MPRE_OB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {OUT precharge 3u: restores OUT
+after LATCH_B's edge couples into
+the drawn OUT_A track, before
+LATCH_BUFFERED turns it off.
+1u gave 2.47 ns at tt, 3u 2.17 ns
+(extracted). CROSS: minimum} 3740 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 1640 0 0 {name=MPRE_OB l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4120 1610 0 1 {name=l205 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4080 1640 0 0 {name=l206 sig_type=std_logic lab=LATCH_BUFFERED}
 C {lab_pin.sym} 4120 1670 0 1 {name=l207 sig_type=std_logic lab=OUT_B}
@@ -392,9 +395,10 @@ C {lab_pin.sym} 1380 2600 0 0 {name=l234 sig_type=std_logic lab=SET}
 C {lab_pin.sym} 1420 2630 0 1 {name=l235 sig_type=std_logic lab=SET_B}
 C {lab_pin.sym} 1420 2600 0 1 {name=l236 sig_type=std_logic lab=VDD}
 T {Second buffer, drives
-the latch and DONE gate.
-NMOS 1u for a fast fall.} 1340 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2600 0 0 {name=MBUFFER_SETB_N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+the latch and DONE gate
+and 15 fF of wire.
+NMOS 2u for a fast fall.} 1340 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2600 0 0 {name=MBUFFER_SETB_N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 2570 0 1 {name=l237 sig_type=std_logic lab=SET_B}
 C {lab_pin.sym} 1680 2600 0 0 {name=l238 sig_type=std_logic lab=SET}
 C {lab_pin.sym} 1720 2630 0 1 {name=l239 sig_type=std_logic lab=VSS}
@@ -404,12 +408,12 @@ C {lab_pin.sym} 2020 2570 0 1 {name=l241 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 2600 0 0 {name=l242 sig_type=std_logic lab=RESET}
 C {lab_pin.sym} 2020 2630 0 1 {name=l243 sig_type=std_logic lab=RESET_B}
 C {lab_pin.sym} 2020 2600 0 1 {name=l244 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 2600 0 0 {name=MBUFFER_RESETB_N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 2600 0 0 {name=MBUFFER_RESETB_N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 2570 0 1 {name=l245 sig_type=std_logic lab=RESET_B}
 C {lab_pin.sym} 2280 2600 0 0 {name=l246 sig_type=std_logic lab=RESET}
 C {lab_pin.sym} 2320 2630 0 1 {name=l247 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 2600 0 1 {name=l248 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2600 0 0 {name=MT_SET l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2600 0 0 {name=MT_SET l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 2570 0 1 {name=l249 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2580 2600 0 0 {name=l250 sig_type=std_logic lab=SET_B}
 C {lab_pin.sym} 2620 2630 0 1 {name=l251 sig_type=std_logic lab=T}
@@ -417,23 +421,26 @@ C {lab_pin.sym} 2620 2600 0 1 {name=l252 sig_type=std_logic lab=VDD}
 T {SR latch holds T between reads.
 The feedback input, which moves
 last, drives the NMOS next to
-the output.} 2540 2650 0 0 0.2 0.2 {}
+the output. Set PMOS and NMOS
+stack 2u for 19 fF of wire on
+T and T_B and the 5 fF input
+load; feedback PMOS 1u.} 2540 2650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 2600 0 0 {name=MT_FEED l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 2570 0 1 {name=l253 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2880 2600 0 0 {name=l254 sig_type=std_logic lab=T_B}
 C {lab_pin.sym} 2920 2630 0 1 {name=l255 sig_type=std_logic lab=T}
 C {lab_pin.sym} 2920 2600 0 1 {name=l256 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 2600 0 0 {name=MT_FEED_N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 2600 0 0 {name=MT_FEED_N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 2570 0 1 {name=l257 sig_type=std_logic lab=T}
 C {lab_pin.sym} 3180 2600 0 0 {name=l258 sig_type=std_logic lab=T_B}
 C {lab_pin.sym} 3220 2630 0 1 {name=l259 sig_type=std_logic lab=STACK_T}
 C {lab_pin.sym} 3220 2600 0 1 {name=l260 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 2600 0 0 {name=MT_SET_N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 2600 0 0 {name=MT_SET_N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 2570 0 1 {name=l261 sig_type=std_logic lab=STACK_T}
 C {lab_pin.sym} 3480 2600 0 0 {name=l262 sig_type=std_logic lab=SET_B}
 C {lab_pin.sym} 3520 2630 0 1 {name=l263 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3520 2600 0 1 {name=l264 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 2600 0 0 {name=MTB_RESET l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 2600 0 0 {name=MTB_RESET l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 2570 0 1 {name=l265 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3780 2600 0 0 {name=l266 sig_type=std_logic lab=RESET_B}
 C {lab_pin.sym} 3820 2630 0 1 {name=l267 sig_type=std_logic lab=T_B}
@@ -443,12 +450,12 @@ C {lab_pin.sym} 4120 2570 0 1 {name=l269 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4080 2600 0 0 {name=l270 sig_type=std_logic lab=T}
 C {lab_pin.sym} 4120 2630 0 1 {name=l271 sig_type=std_logic lab=T_B}
 C {lab_pin.sym} 4120 2600 0 1 {name=l272 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 3020 0 0 {name=MTB_FEED_N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3020 0 0 {name=MTB_FEED_N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2990 0 1 {name=l273 sig_type=std_logic lab=T_B}
 C {lab_pin.sym} 180 3020 0 0 {name=l274 sig_type=std_logic lab=T}
 C {lab_pin.sym} 220 3050 0 1 {name=l275 sig_type=std_logic lab=STACK_T_B}
 C {lab_pin.sym} 220 3020 0 1 {name=l276 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 3020 0 0 {name=MTB_RESET_N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3020 0 0 {name=MTB_RESET_N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 2990 0 1 {name=l277 sig_type=std_logic lab=STACK_T_B}
 C {lab_pin.sym} 480 3020 0 0 {name=l278 sig_type=std_logic lab=RESET_B}
 C {lab_pin.sym} 520 3050 0 1 {name=l279 sig_type=std_logic lab=VSS}
@@ -497,26 +504,27 @@ C {lab_pin.sym} 2320 3530 0 1 {name=l309 sig_type=std_logic lab=DONE_N}
 C {lab_pin.sym} 2280 3560 0 0 {name=l310 sig_type=std_logic lab=T}
 C {lab_pin.sym} 2320 3590 0 1 {name=l311 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 3560 0 1 {name=l312 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 3560 0 0 {name=MDELAY1_P l=0.25u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 3560 0 0 {name=MDELAY1_P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 3530 0 1 {name=l313 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2580 3560 0 0 {name=l314 sig_type=std_logic lab=DONE_RAW}
 C {lab_pin.sym} 2620 3590 0 1 {name=l315 sig_type=std_logic lab=DELAY1}
 C {lab_pin.sym} 2620 3560 0 1 {name=l316 sig_type=std_logic lab=VDD}
-T {Delay, two stages of L = 0.25u:
-DONE rises 0.35 ns after T at tt and
-0.24 ns at ff_hot, so the decode of T
-settles before VALID} 2540 3610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 3560 0 0 {name=MDELAY1_N l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Delay, two stages of L = 0.13u:
+extracted, DONE rises 0.65 ns after T
+at tt and 0.42 ns at ff_hot, over the
+decode's 0.29 ns. L = 0.25u gave
+0.56 ns at ff_hot and 1.0 ns at sf_hot.} 2540 3610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 3560 0 0 {name=MDELAY1_N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 3530 0 1 {name=l317 sig_type=std_logic lab=DELAY1}
 C {lab_pin.sym} 2880 3560 0 0 {name=l318 sig_type=std_logic lab=DONE_RAW}
 C {lab_pin.sym} 2920 3590 0 1 {name=l319 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2920 3560 0 1 {name=l320 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 3560 0 0 {name=MDELAY2_P l=0.25u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 3560 0 0 {name=MDELAY2_P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 3530 0 1 {name=l321 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3180 3560 0 0 {name=l322 sig_type=std_logic lab=DELAY1}
 C {lab_pin.sym} 3220 3590 0 1 {name=l323 sig_type=std_logic lab=DELAY2}
 C {lab_pin.sym} 3220 3560 0 1 {name=l324 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 3560 0 0 {name=MDELAY2_N l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 3560 0 0 {name=MDELAY2_N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 3530 0 1 {name=l325 sig_type=std_logic lab=DELAY2}
 C {lab_pin.sym} 3480 3560 0 0 {name=l326 sig_type=std_logic lab=DELAY1}
 C {lab_pin.sym} 3520 3590 0 1 {name=l327 sig_type=std_logic lab=VSS}

@@ -116,3 +116,22 @@ Each attempt ran the comparator alone with the kit's mismatch at tt, B at 0.22 V
 | SR latch and second buffer at 2u, or a larger LATCH buffer and shift driver | | no gain | rejected |
 | 1.8u tail, 3.5u/0.45u second pair, the kept speed changes (30 seeds) | 3.40 mV | 1.89 ns | kept |
 | The same with a 1.5u tail (30 seeds) | 3.39 mV | 1.97 ns | rejected, no margin for extraction |
+
+## Attempts on the drawn comparator's speed
+
+Each attempt ran `signoff run signoff/current_comparator.toml` on the extracted cell (bench comparator.sp, 12 cases, supply 50 mV low). The first row is the drawn cell before these attempts. "No figure" means that at least one case gave no DONE edge in its 4 ns window.
+
+| Attempt | Extracted decision at ss_cold | Other corners | Kept or rejected |
+|---|---|---|---|
+| Drawn cell as merged | no figure: cases 3, 5 and 7 give no DONE edge, case 8 T does not move | tt 2.67 ns, ff_hot 2.17 ns (T to DONE 0.56 ns), sf_hot 3.51 ns, fs_cold 3.57 ns | starting point |
+| LATCH inverter 6u/3u, LATCH buffer 12u/6u, output buffer PMOS 3u, second buffer NMOS 2u, SR latch 2u | no figure: cases 3, 5 and 7 | ff_hot 2 wrong decisions: OUT_A and OUT_B both fall below half together and SET and RESET both fire | rejected |
+| The same with the output buffer PMOS back at 1.5u | no figure: cases 3, 5 and 7 | ff_hot 4 wrong decisions; a faster LATCH_B moves OUT_A 20 mV below OUT_B before the StrongARM fires | rejected |
+| LATCH tree back at 3u/1.5u and 8u/4u; second buffer NMOS 2u and SR latch 2u kept | no figure: case 7 | tt 2.60 ns, ff_hot 2.14 ns, sf_hot 3.42 ns, fs_cold 3.32 ns | kept |
+| Delay chain at L = 0.13u | no figure: case 7 | tt 2.47 ns, ff_hot 2.00 ns (T to DONE 0.43 ns), sf_hot 3.25 ns, fs_cold 3.22 ns | kept |
+| OUT precharge 2u | no figure: case 7 | tt 2.21 ns, ff_hot 1.78 ns, sf_hot 2.99 ns, fs_cold 3.16 ns | superseded |
+| OUT precharge 3u | no figure: case 7; the other 11 cases 2.72 to 3.58 ns | tt 2.17 ns, ff_hot 1.76 ns (T to DONE 0.42 ns), sf_hot 2.83 ns, fs_cold 3.13 ns; schematic at ss_cold 1.76 ns | kept |
+
+| Failure | Cause | Fix |
+|---|---|---|
+| At ss_cold, extracted, case 7 (B at 0.45 V, A 5 mV above) gives no DONE edge: OUT_A and OUT_B fall together and part only 2 ns after LATCH, and in the first attempts the comparator chose T = 1. The schematic decides it in 1.76 ns. | The drawn wiring couples the unmatched nets unequally into the matched ones: INTEGRATE_A to TAIL 8.4 fF against INTEGRATE_B 6.6 fF, INTEGRATE_A to LATCH_BUFFERED 2.6 fF against 3.6 fF, STAGE_A to LATCH_BUFFERED 0.2 fF against STAGE_B 1.6 fF, OUT_A to LATCH_B 2.1 fF against OUT_B 0.3 fF (extracted, ss_cold). The Metal4 risers of TAIL, LATCH_B and LATCH_BUFFERED stand off the axis. In case 7 the +5 mV between INTEGRATE_A and INTEGRATE_B falls to -3 mV within 0.4 ns of LATCH. | Open. Device sizes can't fix this. The risers and tracks of unmatched nets must lie on the axis, or be mirrored, which needs a change to the shared drawing procedures. |
+| Extracted, the comparator takes 2.2 to 3.6 ns over the corners against 2.0 ns. | About 540 fF of drawn wiring, with 33 fF on TAIL and 24 fF on each STAGE node, slows the pre-amplifier, and the 1.8u tail is kept for the offset. | Partly fixed by the sizes above. Open: the pre-amplifier's nodes need shorter wiring. |
