@@ -475,7 +475,8 @@ proc finish_cell {ports} {
     set used {}
     dict for {net places} $reach {
         if {[llength $places] < 2 && [lsearch -exact $ports $net] < 0} continue
-        if {[lsearch -exact $places tap] >= 0 || $::capacitor_rows} {
+        if {[lsearch -exact $places tap] >= 0 || $::capacitor_rows ||
+            ([info exists ::axis] && [partner $net] eq "")} {
             dict set risers $net [list $x 1e9 -1e9 -1]
             set x [expr {$x + $::pitch}]
             continue
