@@ -75,22 +75,13 @@ C {lab_pin.sym} 1320 -170 0 1 {name=l121 sig_type=std_logic lab=VMIR}
 C {lab_pin.sym} 1280 -140 0 0 {name=l122 sig_type=std_logic lab=VSINK}
 C {lab_pin.sym} 1320 -110 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 -140 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -260 0 0 {name=M10 l=1u w=4.67u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -290 0 1 {name=l125 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1580 -260 0 0 {name=l126 sig_type=std_logic lab=VMIR}
-C {lab_pin.sym} 1620 -230 0 1 {name=l127 sig_type=std_logic lab=VMIR}
-C {lab_pin.sym} 1620 -260 0 1 {name=l128 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -140 0 0 {name=M11 l=2u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -170 0 1 {name=l129 sig_type=std_logic lab=VMIR}
-C {lab_pin.sym} 1580 -140 0 0 {name=l130 sig_type=std_logic lab=VSINK}
-C {lab_pin.sym} 1620 -110 0 1 {name=l131 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 -140 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {VMIR replica, three units M6 M8 M10 of 4.67u/1u, each at 3.75 uA from its own
-0.75u/2u sink M7 M9 M11: the mirror diode's W/L and current, so the same density,
+T {VMIR replica, two units M6 M8 of 4.67u/1u, each at 3.75 uA from its own
+0.75u/2u sink M7 M9: the mirror diode's W/L and current, so the same density,
 and |Vgs| within 3 mV of the 8.4u/1.8u diode at every corner.
 L = 1u (not 1.8u) cuts the replica's gate charge threefold, so with no capacitor
-VMIR is back within 1 mV about 5 ns after PRECHARGE falls (sf_hot).
-Three units (11.25 uA, about 135 uS at tt) keep bias_gen near 30 uA.
+VMIR recovers within a few ns after PRECHARGE falls.
+Two units (7.5 uA, about 90 uS at tt) keep the whole path under its 360 uA at tt;
+a third unit was 3.75 uA more and left 0.6 uA over.
 No MIM: the four mirrors' gates (about 5 pF) set what VMIR does during
 PRECHARGE, and a capacitor large enough to matter would recover too slowly.} 940 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -140 0 0 {name=CW1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
