@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan of the read path was reviewed before design work by readers who had no part in it and
-worked concrete cases by hand. A second reading of the revised plan added cases S1 to S3. This
-table keeps each finding with the case that fails, its severity, the fix carried into the design,
-and the bench or run in this project that covers it.
+worked concrete cases by hand. A second reading of the revised plan added cases S1 to S3, and a
+review of the first circuit at typical, by reading its netlists and waveforms at all five corners,
+added R11 to R16. This table keeps each finding with the case that fails, its severity, the fix
+carried into the design, and the bench or run in this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -96,9 +97,54 @@ and the bench or run in this project that covers it.
      - With whole-period read spacing and 90 degree phase steps, every ripple edge keeps the
        same place in the clock cycle and never lands in mid-integration or in the decision.
      - minor
-     - The ripple's time origin steps through the clock period in 1.25 ns steps from read to
-       read, at each of the four phases.
+     - Superseded by R13: the ripple is a generated PWL whose edges are swept across the
+       decision of every read next to a threshold, at each of the four phases.
      - ripple bench, ripple_codes
+   * - R11
+     - At ss_cold the copies kept charging A and B during the decision, the PMOS StrongARM ran
+       out of gate drive, and DONE came 6.4 ns after LATCH (access time 26.7 ns).
+     - blocking
+     - Pass gates open and dump switches close at LATCH, so the integrating nodes stay frozen;
+       shift capacitors move them down by about a fifth of VDD as LATCH rises, and a dynamic
+       PMOS pre-amplifier drives an NMOS StrongARM.
+     - comparator bench at every corner (current_comparator configuration, extracted), and
+       LATCH to VALID of every read in the read bench (latch_to_valid row)
+   * - R12
+     - The read fixture ran at trtol 15 with behavioural clock and supply sources that place no
+       breakpoints, so steps jumped clock edges, and at ff_hot the read stopped at 217.5 ns.
+     - blocking
+     - Default tolerances, a PULSE clock and PWL or PULSE edges on every input, a 100 ps
+       maximum step, fewer saved nodes and 30 ns reads; a transient that stops fails its rows.
+     - every transient bench at every corner in CI; CPU time recorded in the README
+   * - R13
+     - The ripple origin moved in zero-time steps and no ripple edge fell in the first
+       nanosecond after LATCH.
+     - serious
+     - A generated PWL with 200 ps edges at all times; each read next to a threshold meets an
+       edge 0 to 1.4 ns after the CLK edge that raises LATCH, in 0.2 ns steps, rotated by phase.
+     - ripple bench, ripple_codes, and the generator's tests
+   * - R14
+     - The reference mirrors' spare outputs sat at VDD, so the reference gates saw another load
+       than the data gate, and the mean offset was -0.109 uA.
+     - blocking
+     - Each comparator carries two replica inputs (SPARE1, SPARE2) with the same front end and
+       capacitor as A and B, and every mirror's copy j drives a node of comparator j. The
+       mirrors run at W/L 4.67 in two units each.
+     - offset bench (offset_3u75 row), with the mean printed
+   * - R15
+     - VMIR recovered in about 35 ns after each precharge, so the first reads after reset
+       started from another pre-bias, and the offset search hid its first read.
+     - serious
+     - VMIR is three replica units at the mirror's density, with no capacitor, sunk from their
+       own bias diode; the search uses every read and faults when the first read disagrees
+       with a later read of the same cell.
+     - read bench's first read at every corner; offset bench
+   * - R16
+     - The offset search bracketed the trip point to 0.19 uA at worst.
+     - serious
+     - A secant step on A - B at LATCH, outward steps, then bisection to a bracket of at most
+       0.02 uA, printed as bracket_ua.
+     - offset bench, and the search's test on a stand-in with a known trip point
 
 Changes since the reviewed plan
 -------------------------------
@@ -116,18 +162,31 @@ These changes were made during design. No independent review of them has been he
      - With the word lines off a clamp can only source current, so the loop could not regulate
        between reads and restarted from VSS, which R4 forbids.
      - loop bench, bitline_error row
-   * - DONE rises through a delay of about 0.4 ns after T settles
+   * - DONE rises through a delay after T settles
      - The decode of T into D is slower than the AND that makes VALID, so D was not settled
        when VALID rose.
-     - read bench, code checked at the VALID edge
+     - read bench, code checked at the VALID edge; comparator bench, T to DONE
    * - A 50 pF supply_decap block
      - Behind the 5 Ohm supply source the bare supply node left the simulator unable to settle
        at clock edges and StrongARM decisions. Real decoupling belongs on a supply shared with
        a switching filter.
      - read, ripple and offset benches
-   * - The reference mirrors' spare outputs are tied to VDD
-     - As in the plan. A schematic block test of the mirrors and comparators at tt (its deck is
-       not kept in the project) shows that this leaves a systematic offset of up to 8 mV at
-       comparator 3, because the data mirror's spare outputs swing and these do not. It is
-       open.
-     - offset bench (listed in signoff/pending)
+   * - Reads every 6 CLK cycles (30 ns) in place of 10
+     - The 16-read transient is the longest run of CI; the schedule needs only WLEN_CYCLES + 2.
+       The supply current is still taken at 20 MHz reads.
+     - read bench at every corner; idd bench
+   * - Comparator inputs frozen at LATCH, shift capacitors and a pre-amplifier before an NMOS
+       StrongARM (R11)
+     - A PMOS StrongARM with frozen inputs at 0.45 V did not decide within 4 ns at ss_cold.
+     - comparator bench; current_comparator configuration
+   * - The integrating and shift capacitors in one array cell per threshold
+     - signoff matches one layout to one netlist without instance parameters, so the comparator
+       is one cell and its capacitors come in three fixed sizes.
+     - integrating_capacitors configuration
+   * - read_core, the analog blocks without the sequencer, under read_path
+     - The offset searches drive the read core's controls from sources, which cuts their CPU time
+       from about 170 s to about 90 s a sample.
+     - offset bench
+   * - VMIR from two replica units with no capacitor (R15)
+     - A third unit recovered faster but took the supply current 0.6 uA over its limit.
+     - read bench's first read; idd bench

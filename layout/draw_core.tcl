@@ -290,7 +290,6 @@ proc column_width {column} {
 }
 
 proc place_pair {entries x_start} {
-    set lanes {nmos_drain -1.5 pmos_drain -0.9 nmos_gate -0.3 pmos_gate 0.3 pmos_source 0.9 nmos_source 1.5}
     set y_tap_n [expr {$::y_next + 0.6}]
     set y_base_n [expr {$y_tap_n + 1.3}]
 
@@ -314,55 +313,16 @@ proc place_pair {entries x_start} {
     set x_end $x
     set x_begin [expr {min(1.2, $x_start)}]
 
-    # NMOS row
-    set n_top $y_base_n
-    set terminals {}
-    foreach entry $placed {
-        lassign $entry center column mirrored
-        set item [lindex $column 0]
-        if {$item eq "-"} continue
-        lassign $item name type w l drain gate source
-        lassign [make_device $type $w $l up] cell shape
-        lassign [dict get $shape bbox] bx0 by0 bx1 by1
-        set y0 [expr {$y_base_n - $by0}]
-        getcell $cell child 0um 0um parent ${center}um ${y0}um
-        identify $name
-        set n_top [expr {max($n_top, $y0 + $by1)}]
-        if {[lindex $column 1] eq "-"} {
-            set lane_list {-0.6 0.0 0.6}
-        } else {
-            set lane_list [list [dict get $lanes nmos_drain] [expr {($mirrored ? -1 : 1) * [dict get $lanes nmos_gate]}] [dict get $lanes nmos_source]]
-        }
-        lappend terminals {*}[pair_terminals $shape $center $y0 $drain $gate $source {*}$lane_list 1]
-    }
-
-    # Channel, then the PMOS row above it
+    # NMOS row, channel, PMOS row
+    lassign [place_half_pair $placed 0 $y_base_n] n_top terminals
     set y_channel [expr {$n_top + 0.8}]
     set slots [llength $nets]
     foreach net $nets {
         if {[partner $net] ne ""} {incr slots}
     }
-    set y_channel_top [expr {$y_channel + 0.6 + $slots * $::track_pitch}]
-    set y_base_p [expr {$y_channel_top + 0.8}]
-    set p_top $y_base_p
-    foreach entry $placed {
-        lassign $entry center column mirrored
-        set item [lindex $column 1]
-        if {$item eq "-"} continue
-        lassign $item name type w l drain gate source
-        lassign [make_device $type $w $l down] cell shape
-        lassign [dict get $shape bbox] bx0 by0 bx1 by1
-        set y0 [expr {$y_base_p - $by0}]
-        getcell $cell child 0um 0um parent ${center}um ${y0}um
-        identify $name
-        set p_top [expr {max($p_top, $y0 + $by1)}]
-        if {[lindex $column 0] eq "-"} {
-            set lane_list {-0.6 0.0 0.6}
-        } else {
-            set lane_list [list [dict get $lanes pmos_drain] [expr {($mirrored ? -1 : 1) * [dict get $lanes pmos_gate]}] [dict get $lanes pmos_source]]
-        }
-        lappend terminals {*}[pair_terminals $shape $center $y0 $drain $gate $source {*}$lane_list -1]
-    }
+    set y_base_p [expr {$y_channel + 0.6 + $slots * $::track_pitch + 0.8}]
+    lassign [place_half_pair $placed 1 $y_base_p] p_top p_terminals
+    lappend terminals {*}$p_terminals
 
     # Body taps below the NMOS row and above the PMOS row
     set y_tap_p [expr {$p_top + 1.3}]
@@ -377,6 +337,36 @@ proc place_pair {entries x_start} {
 
     channel $terminals $y_channel
     set ::y_next [expr {$y_tap_p + 1.5}]
+}
+
+# One row of a pair: side 0 is the NMOS row facing up, side 1 the PMOS row facing down
+# A device alone in its column takes three close lanes, one with a partner the outer or inner
+# three of six, and a mirrored device the other gate lane.
+proc place_half_pair {placed side y_base} {
+    set lanes {{-1.5 -0.3 1.5} {-0.9 0.3 0.9}}
+    set top $y_base
+    set terminals {}
+    foreach entry $placed {
+        lassign $entry center column mirrored
+        set item [lindex $column $side]
+        if {$item eq "-"} continue
+        lassign $item name type w l drain gate source
+        lassign [make_device $type $w $l [expr {$side ? "down" : "up"}]] cell shape
+        lassign [dict get $shape bbox] bx0 by0 bx1 by1
+        set y0 [expr {$y_base - $by0}]
+        getcell $cell child 0um 0um parent ${center}um ${y0}um
+        identify $name
+        set top [expr {max($top, $y0 + $by1)}]
+        if {[lindex $column [expr {1 - $side}]] eq "-"} {
+            set lane_list {-0.6 0.0 0.6}
+        } else {
+            lassign [lindex $lanes $side] left middle right
+            set lane_list [list $left [expr {($mirrored ? -1 : 1) * $middle}] $right]
+        }
+        lappend terminals {*}[pair_terminals $shape $center $y0 $drain $gate $source {*}$lane_list \
+            [expr {$side ? -1 : 1}]]
+    }
+    return [list $top $terminals]
 }
 
 # Jogs of one device of a pair to its lanes; side is 1 for a row below the channel, -1 above

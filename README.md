@@ -1,6 +1,6 @@
 # nukta-sense
 
-nukta-sense is the read path of a two-bit-per-cell resistive trim memory on IHP SG13G2. It reads one cell of a 16-row column and returns its 2-bit code. It is a current-mode flash converter: a regulated clamp holds the selected bitline at 0.2 V, a PMOS mirror copies the cell current to three integrating nodes, and three clocked comparators each weigh that copy against the copy of their own reference column. The reference cells sit at 13.3, 26.7 and 53.3 kOhm, midway between the four levels (10, 20, 40 and 80 kOhm), and every reference passes through the same clamp, select device and mirror as the data, so these drop out at each threshold. A synthesised sequencer runs the read in whole cycles of a 200 MHz clock and turns the thermometer code into binary.
+nukta-sense is the read path of a two-bit-per-cell resistive trim memory on IHP SG13G2. It reads one cell of a 16-row column and returns its 2-bit code. It is a current-mode flash converter: a regulated clamp holds the selected bitline at 0.2 V, a PMOS mirror copies the cell current to three integrating nodes, and three clocked comparators each weigh that copy against the copy of their own reference column. The reference cells sit at 13.3, 26.7 and 53.3 kOhm, midway between the four levels (10, 20, 40 and 80 kOhm), and every reference passes through the same clamp, select device and mirror as the data, so these drop out at each threshold. Every mirror's copy j drives a node of comparator j, so the data and reference mirrors carry equal loads. Each comparator freezes its integrating nodes when LATCH rises, shifts them down through shift capacitors, and decides with a dynamic pre-amplifier and an NMOS StrongARM. A synthesised sequencer runs the read in whole cycles of a 200 MHz clock and turns the thermometer code into binary.
 
 ## Block diagram
 
@@ -8,75 +8,82 @@ nukta-sense is the read path of a two-bit-per-cell resistive trim memory on IHP 
             VREF (gates only)         VMIR, VBP, VBN from bias_gen (IBIAS 10 uA)
                  |                        |
    BL ---- bitline_clamp ---- column_mirror (diode + 3 copies) ----> A1 A2 A3
-   RBLk -- bitline_clamp ---- column_mirror (diode + 1 copy, 2 dummies) --> Bk      k = 1, 2, 3
+   RBLk -- bitline_clamp ---- column_mirror (diode + 3 copies) ----> Bk, and the spare inputs
+                                                      |             of the other two comparators
+   (Ak, Bk) -- current_comparator k: pass gates, dump and hold switches, pre-amplifier,
+               NMOS StrongARM, SR latch --> Tk, DONEk
+               integrating_capacitors_15u, _7u5, _3u75: the nodes' MIM and shift capacitors
                                                       |
-   (Ak, Bk) -- current_comparator k: held at VSS, integrate, StrongARM, SR latch --> Tk, DONEk
-                                                      |
+   read_core: the blocks above, bias_gen and supply_decap (50 pF of MIM)
    read_sequencer: CLK SE RST_N -> WLEN PRECHARGE HOLD LATCH;  T -> D[1:0];  LATCH & DONE -> VALID
-   supply_decap: 50 pF of MIM between VDD and VSS
+   read_path: read_core and read_sequencer
 ```
 
 ## Results
 
-All figures are from the schematic, in the `.ci/run` run on a clean clone of commit 156b6c8 (`signoff run signoff/nukta_sense.toml`, 2026-12-20), unless the row says otherwise. The rows that are not met stand in signoff/pending with their reasons.
-
-| Row | Limit | Value | Worst corner | Source | Status |
-|---|---|---|---|---|---|
-| read_codes_tt | 16 of 16 reads | 16 | tt | schematic | met |
-| read_codes | 16 of 16 at every corner | 16 at tt, ss_cold, fs_cold and sf_hot; no figure at ff_hot | ff_hot | schematic | pending: the ff_hot transient stops with 'timestep too small' |
-| ripple_codes | 16 of 16 at every corner and phase | 14 | ff_hot, 270 degrees | schematic | pending |
-| bitline_error | at most 30 mV | 19.3 mV | sf_hot | schematic | pending: no figure at ff_hot |
-| access_time | at most 25 ns | 26.66 ns (21.35 ns at tt) | ss_cold | schematic | pending; extracted core not drawn yet |
-| offset_3u75 | within 0.4 uA at 3 sigma | mean -0.109 uA, sigma 0.164 uA, -0.60 uA at mean - 3 sigma (28 of 30 samples) | tt | schematic | pending |
-| offset_3u75_stretch | within 0.25 uA at 3 sigma | as offset_3u75 | tt | schematic | stretch, not met |
-| supply_current | at most 360 uA | 258.7 uA, of which the sequencer 78.6 uA | tt | schematic | met |
-| clamp_stability | at least 45 degrees | 51.5 degrees; load-mirror pole at least 3.36 times the crossover | ff_hot | schematic | met |
-| model_agreement | at most 15 % | | | model | not built yet |
-| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | | | logic | not built yet |
-| flow_routing, flow_setup, flow_hold | 0 violations, no negative slack | | | layout | not built yet |
-
-The whole of CI took 29 minutes on 8 cores (214 core-minutes). CI plants one circuit fault, a dropped digit in the clamp compensation capacitor (tests/faults/clamp_compensation.patch), and the faults check passed: the loop bench fails with it. A separate run of the loop bench at tt on a patched copy gave -12.5 degrees of margin.
-
-The 16-read transient at tt took 311 s of CPU run alone (`signoff sim signoff/nukta_sense.toml read --corner tt`, 2026-12-20), over the 300 s it may take. One offset sample runs 6 reads in 413 ns of simulated time, about 140 s at the same rate, over its 120 s. Both stand in signoff/pending.
-
-The simulator still stops with 'timestep too small' in some runs, 0.1 to 0.5 ns after a clock edge, most often at ff_hot: one read run, four of the twenty ripple runs and two of the thirty offset samples. doc/failures.md lists what was tried.
+RESULTS_TABLE
 
 ## Use
 
-You need the machine's ngspice, xschem, Yosys with read_slang, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT, and the project's sign-off tool `signoff`. Only a last line of SIGNOFF PASS from `signoff` is signed off: SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.
+You need the machine's ngspice, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT, and the project's sign-off tool `signoff`. Only a last line of SIGNOFF PASS from `signoff` is signed off: SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the schematics and synthesises the sequencer into build/ |
+| `make` | Netlists the schematics, synthesises the sequencer and draws the core layout into build/ |
 | `make read` | Runs the read bench at tt and prints each read's code and access time |
 | `make test` | Runs the pytest tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
-| `make thresholds` | Runs the offset search at the 7.5 and 15 uA thresholds on 30 fixed-seed samples |
+| `make thresholds` | Runs the offset search at the 7.5 and 15 uA thresholds on 30 fixed-seed samples at tt |
+| `make offset-corners` | Runs the offset search at 3.75 uA on 30 fixed-seed samples at ss_cold and at sf_hot |
+| `make crossed` | Runs each block's own bench once at the crossed corners of benches/crossed/crossed_corners.toml |
+| `make doc/core_layout.png` | Draws the picture of the drawn cells below |
 
-`.ci/run` installs what it needs and runs `make test` from a clean build. `make thresholds` has not been run yet, so the 7.5 and 15 uA offsets have no figures.
+`.ci/run` installs what it needs and runs `make test` from a clean build. The make targets other than `make test` lie outside CI, because they take longer than CI allows; their last results are recorded below.
 
 ## Benches
 
 | Bench | File | What it does |
 |---|---|---|
-| read | benches/read.sp | 16 reads of the column at 20 MHz, levels at -10, 0 and +10 % and four repeats, the first at the end of the reset wait |
-| ripple | benches/ripple.sp | The read bench with a 100 mVpp 50 MHz square (200 ps edges) on the supply through 5 Ohm, at four phases, with the ripple's origin stepped by 1.25 ns from read to read |
+| read | benches/read.sp | 16 reads of the column every 30 ns, levels at -10, 0 and +10 % and four repeats, the first at the end of the reset wait, with LATCH to VALID of every read |
+| ripple | benches/ripple.sp | The read bench with a 100 mVpp 50 MHz square (200 ps edges) on the supply through 5 Ohm, at four phases. Each read next to a threshold meets one ripple edge 0 to 1.4 ns after the CLK edge that raises LATCH, in 0.2 ns steps, rotated by the phase (benches/ripple_pwl.inc, written by scripts/ripple_pwl.py) |
 | idd | benches/idd.sp | Reads of a 10 kOhm cell at 20 MHz; average supply current, and the sequencer's share from a twin sequencer driven alike |
 | loop | benches/loop.py | Each clamp loop broken for AC at the OTA's inverting input, phase margin and load-mirror pole |
-| offset | benches/offset.sp | Trip point of comparator 3 found by a search on the cell's resistance within one transient |
+| offset | benches/offset.sp | Trip point of comparator 3 on the read core, by a secant step on A - B at LATCH and bisection on the decision to a bracket of at most 0.02 uA, using every read |
+| noise | benches/noise.sp | Data and reference paths at the 3.75 uA threshold, difference current noise from .noise over 1 kHz to 125 MHz |
+| comparator | benches/comparator.sp | The comparator with its 3.75 uA capacitor array at the supply less 50 mV: 12 cases of B from 0.1 to 0.45 V and A 5 mV above or below, or at 0 V or VDD |
+| mirror | benches/mirror.sp | The column mirror settling from a 3.75 uA pre-bias to a 2.78 uA read |
+| capacitors | benches/capacitors.sp | Node capacitance of the three capacitor arrays, and B and the spares against A |
 
-The array model (benches/array.spice) is the bench's: cells of a temperature-independent resistor behind an sg13_lv_nmos select device, the data column, the reference columns and word-line drivers of kit gates.
+The array model (benches/array.spice) is the bench's: cells of a temperature-independent resistor behind an sg13_lv_nmos select device, the data column, the reference columns and word-line drivers of kit gates. The offset searches drive the read core's controls from sources at the sequencer's instants (benches/dut_read_core.inc); the other transient benches run the whole read path (benches/dut_read_path.inc).
 
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
-| bias_gen | schematics/bias_gen.sch | OTA biases from IBIAS, and VMIR, a replica of the mirror diode at 3.75 uA on 2 pF |
+| bias_gen | schematics/bias_gen.sch | OTA biases from IBIAS, and VMIR from two replica units of the mirror diode at 3.75 uA each |
 | bitline_clamp | schematics/bitline_clamp.sch | Symmetric OTA and NMOS clamp holding a bitline at VREF, running whenever RST_N is high, with a 3.1 uA bleed returned into DRAIN |
-| column_mirror | schematics/column_mirror.sch | PMOS diode and three equal copies, gate tied to VMIR while PRECHARGE is high |
-| current_comparator | schematics/current_comparator.sch | Integrating nodes A and B held at VSS by HOLD, PMOS-input StrongARM fired by LATCH, SR latch for T, DONE after T has settled |
+| column_mirror | schematics/column_mirror.sch | PMOS diode and three equal copies, two 4.2u/1.8u units each, gate tied to VMIR while PRECHARGE is high |
+| current_comparator | schematics/current_comparator.sch | Four equal front ends (A, B and two spares): pass gate, dump switch, hold switch. Shift driver, dynamic PMOS pre-amplifier, NMOS StrongARM, SR latch for T, DONE after T |
+| integrating_capacitors_15u, _7u5, _3u75 | schematics/integrating_capacitors_*.sch | Each node's MIM capacitor to VSS and shift capacitor to SHIFT, one array per threshold |
 | supply_decap | schematics/supply_decap.sch | Supply decoupling |
+| read_core | schematics/read_core.sch | The analog blocks and their wiring |
 | read_sequencer | rtl/read_sequencer.sv | Read sequence, reset wait, decode of T, VALID |
-| read_path | schematics/read_path.sch | Top level |
+| read_path | schematics/read_path.sch | Top level: read_core and read_sequencer |
+
+## Layout
+
+layout/draw_core.tcl draws the column mirror, the comparator and the three capacitor arrays with the kit's Magic device generators, one finger a device, and paints their wires. The mirror's diode and copies stand in common centroid with dummies at the row ends. The comparator stands in pairs of rows (NMOS, channel, PMOS) mirrored about one axis, so that every matched pair of nets gets equal wiring; its input pair is split into four units a side in the order B A A B A B B A, its hold switches stand S1 A B S2 about the axis, and the reference mirrors' spare inputs take the outer positions. The capacitor arrays give each node one column with the same stack of units. The bitline clamps, bias_gen and the decoupling are not drawn.
+
+![The drawn cells](doc/core_layout.png)
+
+The picture is made by `make doc/core_layout.png` (layout/plot_core.py) from the GDS that the script writes. Each drawn cell has its own sign-off configuration with DRC, LVS, capacitance-only extraction and one row on the cell alone:
+
+| Configuration | Cells | Row |
+|---|---|---|
+| signoff/column_mirror.toml | column_mirror | settling of a copy when HOLD falls; a planted layout fault (a mirror unit wired to the wrong output) must fail LVS |
+| signoff/current_comparator.toml | current_comparator | decision time and correct decisions of the comparator bench |
+| signoff/integrating_capacitors.toml | the three arrays | node B against node A |
+
+In signoff/nukta_sense.toml these cells are simulated from their extracted layouts, and the other blocks from their schematics.
 
 ## Ports
 
@@ -94,4 +101,4 @@ The array model (benches/array.spice) is the bench's: cells of a temperature-ind
 | D[1:0] | output | code, D = T1 + T2 + T3 |
 | VALID | output | high once all three comparators have decided |
 
-A read runs for 10 CLK cycles from the edge that registers SE. WLEN and PRECHARGE rise at that edge, PRECHARGE falls one cycle later, HOLD falls after two and LATCH rises after three, and WLEN falls after four. VALID falls after the edge that registers SE, so you must ignore VALID and D at the first CLK edge after you raise SE. After RST_N rises the sequencer waits 20 cycles (RESET_WAIT) for the clamps to settle, and a read requested during the wait starts at the 22nd edge after reset release.
+A read runs for 6 CLK cycles from the edge that registers SE, so reads may follow each other every 30 ns. WLEN and PRECHARGE rise at that edge, PRECHARGE falls one cycle later, HOLD falls after two and LATCH rises after three, and WLEN falls and HOLD rises after four. VALID falls after the edge that registers SE, so you must ignore VALID and D at the first CLK edge after you raise SE. After RST_N rises the sequencer waits 20 cycles (RESET_WAIT) for the clamps to settle, and a read requested during the wait starts at the 22nd edge after reset release.

@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while building the read path, with its cause and the fix. All runs are on the schematic. They are at tt unless a corner is named, and corner figures come from the `.ci/run` run on commit 156b6c8 unless another run is named.
+Each failure met while building the read path, with its cause and the fix. Runs are on the schematic unless a row says extracted. They are at tt unless a corner is named. Figures of the first sections come from the `.ci/run` run on commit 156b6c8 unless another run is named; later sections name their runs.
 
 ## Bitline clamp
 
@@ -130,8 +130,41 @@ Each attempt ran `signoff run signoff/current_comparator.toml` on the extracted 
 | Delay chain at L = 0.13u | no figure: case 7 | tt 2.47 ns, ff_hot 2.00 ns (T to DONE 0.43 ns), sf_hot 3.25 ns, fs_cold 3.22 ns | kept |
 | OUT precharge 2u | no figure: case 7 | tt 2.21 ns, ff_hot 1.78 ns, sf_hot 2.99 ns, fs_cold 3.16 ns | superseded |
 | OUT precharge 3u | no figure: case 7; the other 11 cases 2.72 to 3.58 ns | tt 2.17 ns, ff_hot 1.76 ns (T to DONE 0.42 ns), sf_hot 2.83 ns, fs_cold 3.13 ns; schematic at ss_cold 1.76 ns | kept |
+| Input pair in one row (B A A B A B B A), cross pair outside it, risers of unmatched nets right of the cell | no figure: case 7 | tt 2.91 ns with 2 wrong, ff_hot 2.08 ns with 8 wrong, sf_hot 3.66 ns with 2 wrong, fs_cold 3.25 ns with 2 wrong | rejected: OUT_A couples 2.4 fF to LATCH_B and OUT_B 0.3 fF |
+| Checkerboard input pair as before, risers of unmatched nets right of the cell | 3.86 ns, 0 wrong | tt 2.16 ns, ff_hot 1.85 ns, sf_hot 3.01 ns, fs_cold 3.02 ns, 0 wrong at every corner | kept; the decision row stays open |
 
 | Failure | Cause | Fix |
 |---|---|---|
 | At ss_cold, extracted, case 7 (B at 0.45 V, A 5 mV above) gives no DONE edge: OUT_A and OUT_B fall together and part only 2 ns after LATCH, and in the first attempts the comparator chose T = 1. The schematic decides it in 1.76 ns. | The drawn wiring couples the unmatched nets unequally into the matched ones: INTEGRATE_A to TAIL 8.4 fF against INTEGRATE_B 6.6 fF, INTEGRATE_A to LATCH_BUFFERED 2.6 fF against 3.6 fF, STAGE_A to LATCH_BUFFERED 0.2 fF against STAGE_B 1.6 fF, OUT_A to LATCH_B 2.1 fF against OUT_B 0.3 fF (extracted, ss_cold). The Metal4 risers of TAIL, LATCH_B and LATCH_BUFFERED stand off the axis. In case 7 the +5 mV between INTEGRATE_A and INTEGRATE_B falls to -3 mV within 0.4 ns of LATCH. | Open. Device sizes can't fix this. The risers and tracks of unmatched nets must lie on the axis, or be mirrored, which needs a change to the shared drawing procedures. |
 | Extracted, the comparator takes 2.2 to 3.6 ns over the corners against 2.0 ns. | About 540 fF of drawn wiring, with 33 fF on TAIL and 24 fF on each STAGE node, slows the pre-amplifier, and the 1.8u tail is kept for the offset. | Partly fixed by the sizes above. Open: the pre-amplifier's nodes need shorter wiring. |
+
+## Core layout
+
+Each of these was found by `signoff run` on the configuration of the drawn cell (DRC in the kit's KLayout deck, LVS in netgen, extraction in Magic).
+
+| Failure | Cause | Fix |
+|---|---|---|
+| LVS found the wells and the substrate of every row untied. | The Metal1 run from a row's tap strip to its supply riser started 0.15 um past the end of the strip's own Metal1. | The run starts inside the strip. |
+| M1.d and M1.b at the gate contacts of small devices. | A gate contact at both ends left a lone 0.04 um2 pad at the bottom, and the lift above the top pad was wider than the pad and reached below it. | One gate contact per device, and a lift as wide as the pad that starts at it. |
+| M1.b between a small device's drain and source pads and its gate pad. | The generator's source and drain vias widen the Metal1 there. | Own via pads of 0.29 by 0.21 um on the stripes, stretched away from the gate to 0.1 um2 on 0.3u devices. |
+| M3.b notches between two via pads on one track. | Square 0.42 um pads on a 0.3 um track leave 0.06 um steps that face each other. | Pads stretch only along their own wire. |
+| Shorts between plate straps and risers in the capacitor arrays. | Risers stood in free columns inside the array, where the plates' Metal4 straps run. | The arrays are drawn column by column with no router (see below). |
+| Extracted, node B of the capacitor arrays differed from node A by 0.7 to 2.6 % and the spares by up to 7.6 %. | Channel tracks and risers of unequal length and with other neighbours. | One column a node with identical stacks and wiring: A and B now agree within 0.002 % (integrating_capacitors configuration). |
+| Extracted, the first comparator layout (one channel above each row) decided every 5 mV case the same way, and its STAGE_A and STAGE_B nodes differed by 1.7 fF. | Unequal wiring on the A and B sides. | NMOS and PMOS rows face one channel and are mirrored about an axis; matched nets share a track or take neighbouring tracks of equal length with empty tracks beside them; matched risers stand in mirrored columns, one column apart, and unmatched nets rise right of the cell. |
+| Extracted, the comparator carries about 540 fF of wiring against 7 fF of estimates, and decides in 2.2 to 3.9 ns. | The schematic was sized for 1 fF per node. | Partly fixed by resizing (see the attempts above); the decision row stays open. |
+| Extracted at ss_cold the read bench stopped with 'timestep too small' at 17.97 ns. | A 250 ps maximum time step, taken to save CPU. | The 100 ps maximum step is kept: the same deck ran to its end at 100 ps with the trapezoidal rule, and at 250 ps with the Gear rule, both in 556 s. |
+| The supply current reached 360.6 uA at tt against 360 uA (idd bench, extracted comparators). | The spare copies now conduct, and VMIR had three replica units. | VMIR from two replica units: 342.6 uA. |
+
+## Attempts on the read bench's CPU time
+
+The limit is 6 core-minutes for a 16-read transient at one corner. Most of the time goes to the synthesised sequencer's flip-flops at every CLK edge.
+
+| Attempt | CPU of the 16-read transient | Kept or rejected |
+|---|---|---|
+| Default tolerances, PULSE clock, reads every 50 ns (schematic, tt) | 714 s | starting point |
+| Reads every 30 ns (READ_CYCLES 6) and 13 saved vectors (schematic, tt) | 493 s | kept |
+| A 250 ps maximum time step in place of 100 ps | about 30 % less in a 2-read test, but the extracted read at ss_cold stopped with 'timestep too small' | rejected |
+| The Gear rule with a 250 ps step (extracted, ss_cold) | 556 s, no faster than the trapezoidal rule at 100 ps | rejected |
+| The final read path with extracted cells and a 100 ps step (ss_cold) | 556 s | open: listed in signoff/pending |
+
+The offset searches do not carry the sequencer: they drive the read core's controls from sources at the sequencer's instants, about 90 s a sample at tt (extracted cells).
