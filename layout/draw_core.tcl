@@ -459,16 +459,23 @@ proc finish_cell {ports} {
     # Riser for every net that leaves its channel
     # Supplies climb right of the rows, beside their taps. Other risers stand in a free
     # column near the middle of their net's tracks, to keep the tracks short, except in a
-    # cell with capacitor rows, whose Metal4 plate straps leave no free column.
+    # cell with capacitor rows, whose Metal4 plate straps leave no free column. In a mirrored
+    # cell matched nets rise in mirrored columns, and every other net rises twice, in a
+    # mirrored pair of columns, so that its tracks reach out alike on both sides.
     set x [expr {$::x_right + 1.0}]
     set risers [dict create]
+    set twins [dict create]
     set used {}
+    set mirrored_nets {}
     dict for {net places} $reach {
         if {[llength $places] < 2 && [lsearch -exact $ports $net] < 0} continue
-        if {[lsearch -exact $places tap] >= 0 || $::capacitor_rows ||
-            ([info exists ::axis] && [partner $net] eq "")} {
+        if {[lsearch -exact $places tap] >= 0 || $::capacitor_rows} {
             dict set risers $net [list $x 1e9 -1e9 -1]
             set x [expr {$x + $::pitch}]
+            continue
+        }
+        if {[info exists ::axis] && [partner $net] eq ""} {
+            lappend mirrored_nets $net
             continue
         }
         set sum 0.0
@@ -493,6 +500,18 @@ proc finish_cell {ports} {
         lappend used [expr {$k - 1}] $k [expr {$k + 1}]
         dict set risers $net [list [expr {1.0 + $k * $::pitch}] 1e9 -1e9 $k]
     }
+    if {[info exists ::axis]} {
+        set sum_columns [expr {round((2 * $::axis - 2.0) / $::pitch)}]
+        foreach net $mirrored_nets {
+            for {set k [expr {$sum_columns / 2}]} {$k >= 0} {incr k -1} {
+                set image [expr {$sum_columns - $k}]
+                if {$k != $image && [lsearch -exact $used $k] < 0 && [lsearch -exact $used $image] < 0} break
+            }
+            lappend used [expr {$k - 1}] $k [expr {$k + 1}] [expr {$image - 1}] $image [expr {$image + 1}]
+            dict set risers $net [list [expr {1.0 + $k * $::pitch}] 1e9 -1e9 $k]
+            dict set twins $net [expr {1.0 + $image * $::pitch}]
+        }
+    }
 
     # Tracks, extended to their risers
     foreach tracks $::channels {
@@ -500,9 +519,13 @@ proc finish_cell {ports} {
             lassign $track y low high
             if {[dict exists $risers $net]} {
                 lassign [dict get $risers $net] riser_x bottom top
-                set low [expr {min($low, $riser_x)}]
-                set high [expr {max($high, $riser_x)}]
-                junction $riser_x $y via3 metal4 metal3
+                set columns [list $riser_x]
+                if {[dict exists $twins $net]} {lappend columns [dict get $twins $net]}
+                foreach column_x $columns {
+                    set low [expr {min($low, $column_x)}]
+                    set high [expr {max($high, $column_x)}]
+                    junction $column_x $y via3 metal4 metal3
+                }
                 dict set risers $net [lreplace [dict get $risers $net] 1 2 [expr {min($bottom, $y)}] [expr {max($top, $y)}]]
             }
             horizontal metal3 $y $low $high
@@ -522,6 +545,9 @@ proc finish_cell {ports} {
     dict for {net riser} $risers {
         lassign $riser riser_x bottom top
         vertical metal4 $riser_x $bottom [expr {$top + 0.6}]
+        if {[dict exists $twins $net]} {
+            vertical metal4 [dict get $twins $net] $bottom [expr {$top + 0.6}]
+        }
         if {[lsearch -exact $ports $net] >= 0} {
             box ${riser_x}um [expr {$top + 0.6}]um ${riser_x}um [expr {$top + 0.6}]um
             label $net c metal4
