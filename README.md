@@ -21,7 +21,44 @@ nukta-sense is the read path of a two-bit-per-cell resistive trim memory on IHP 
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the CI run on commit b06d8e5 (`make test` on a clean clone, 2026-12-19), with the column mirror, the comparator and the capacitor arrays simulated from their extracted layouts and the other blocks from their schematics, except where the Source column names another run. The idd bench changed after that run, which stopped at 82.8 ns and gave no figure. The worst corner is the one that gave the figure shown.
+
+| Row | Limit | Figure | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| read_codes_tt | 16 reads | 16 | tt | extracted cells, CI | met |
+| read_codes | 16 reads | 16 at every corner | all | extracted cells, CI | met |
+| ripple_codes | 16 reads | 16 in all 20 runs (5 corners, 4 phases) | all | extracted cells, CI | met |
+| bitline_error | 30 mV | 18.83 mV | sf_hot | extracted cells, CI | met |
+| access_time | 25 ns | 23.76 ns | ss_cold | extracted cells, CI | met |
+| offset_3u75 | -0.4 to 0.4 uA, mean +/- 3 sigma | mean -0.292 uA, sigma 0.161 uA, 28 of 30 samples, so -0.78 to +0.19 uA | tt | extracted cells, CI | not met, pending |
+| offset_3u75_stretch | -0.25 to 0.25 uA | as above | tt | extracted cells, CI | not met (stretch) |
+| supply_current | 360 uA | 350.8 uA over reads 11 to 14 (363.3 uA over reads 2 to 4, while the biases settle from reset) | tt | extracted cells, `signoff sim signoff/nukta_sense.toml idd --corner tt` on 2026-12-20 with the bench as it stands | met |
+| clamp_stability | 45 deg | 51.48 deg | ff_hot | schematic clamps, CI | met |
+| latch_to_valid | 2.8 ns | 3.50 ns | ss_cold | extracted cells, CI | not met, pending |
+| read_noise | 30 nA | 21.3 nA | ff_hot | schematic, CI | met |
+| model_agreement, sequencer_bench, sequencer_reset, flow_routing, flow_setup, flow_hold | | | | | not built yet, pending |
+
+Two samples of the offset search gave no figure in that run: sample 14 stopped because its first read decided otherwise than the search required, and sample 27 did not trip within its 12 reads. read_noise is the difference current noise of one threshold from .noise, which you can set against the 0.133 uA sigma that the offset budget leaves for noise.
+
+The cell configurations gave these figures in the same CI run:
+
+| Configuration | Row | Limit | Figure | Status |
+|---|---|---|---|---|
+| column_mirror | settling of a copy | +/-30 % | -11.49 % worst | SIGNOFF PASS |
+| integrating_capacitors | B against A, each array | 0.1 % | 0.0016 % worst | SIGNOFF PASS |
+| current_comparator | decision time, LATCH to DONE | 2.0 ns | 3.93 ns at ss_cold, 2.18 ns at tt | SIGNOFF OPEN, pending |
+| current_comparator | wrong decisions | 0 | 0 at every corner | met |
+
+The runs outside CI gave these figures, all with the drawn cells extracted:
+
+| Run | Commit | Result |
+|---|---|---|
+| `make thresholds`, 7.5 uA | f0a59ac | 22 of 30 samples, mean -0.095 uA, sigma 0.199 uA; 7 ran out of reads, 1 stopped on its first read |
+| `make thresholds`, 15 uA | f0a59ac | 16 of 30 samples, mean 0.004 uA, sigma 0.321 uA; 8 ran out of reads, 6 stopped on their first read |
+| `make offset-corners`, 3.75 uA | 2a92588 | ss_cold 29 of 30, mean -0.213 uA, sigma 0.142 uA; sf_hot 25 of 30, mean -0.274 uA, sigma 0.181 uA |
+| `make crossed` | 2a92588 | mirror, clamp loops and noise within their rows at all 11 crossed corners; the comparator decides every case at 10 of them, and misses one case at ss, 1.08 V, -40 C with passives at bcs (pending key crossed_comparator) |
+
+The thresholds run was made on an earlier comparator layout than the one at b06d8e5, so read its figures as an indication. CPU time is the open row read_cpu: one 16-read transient takes about 556 s of CPU at ss_cold, and the CI run took 44 min 17 s of wall time on 8 cores (325 core-minutes).
 
 ## Use
 
@@ -45,7 +82,7 @@ You need the machine's ngspice, xschem, Magic, Netgen, KLayout, Yosys with read_
 |---|---|---|
 | read | benches/read.sp | 16 reads of the column every 30 ns, levels at -10, 0 and +10 % and four repeats, the first at the end of the reset wait, with LATCH to VALID of every read |
 | ripple | benches/ripple.sp | The read bench with a 100 mVpp 50 MHz square (200 ps edges) on the supply through 5 Ohm, at four phases. Each read next to a threshold meets one ripple edge 0 to 1.4 ns after the CLK edge that raises LATCH, in 0.2 ns steps, rotated by the phase (benches/ripple_pwl.inc, written by scripts/ripple_pwl.py) |
-| idd | benches/idd.sp | Reads of a 10 kOhm cell at 20 MHz; average supply current, and the sequencer's share from a twin sequencer driven alike |
+| idd | benches/idd.sp | 14 reads of a 10 kOhm cell at 20 MHz; average supply current over reads 11 to 14, once the biases have settled from reset, with reads 2 to 4 and the drift of VBN and VBP printed beside it, and the sequencer's share from a twin sequencer driven alike |
 | loop | benches/loop.py | Each clamp loop broken for AC at the OTA's inverting input, phase margin and load-mirror pole |
 | offset | benches/offset.sp | Trip point of comparator 3 on the read core, by a secant step on A - B at LATCH and bisection on the decision to a bracket of at most 0.02 uA, using every read |
 | noise | benches/noise.sp | Data and reference paths at the 3.75 uA threshold, difference current noise from .noise over 1 kHz to 125 MHz |
@@ -59,7 +96,7 @@ The array model (benches/array.spice) is the bench's: cells of a temperature-ind
 
 | Block | File | Function |
 |---|---|---|
-| bias_gen | schematics/bias_gen.sch | OTA biases from IBIAS, and VMIR from two replica units of the mirror diode at 3.75 uA each |
+| bias_gen | schematics/bias_gen.sch | OTA biases from IBIAS, VBN for the bleeds from a 2.5 uA stack of 2u units, and VMIR from two replica units of the mirror diode at 3.75 uA each |
 | bitline_clamp | schematics/bitline_clamp.sch | Symmetric OTA and NMOS clamp holding a bitline at VREF, running whenever RST_N is high, with a 3.1 uA bleed returned into DRAIN |
 | column_mirror | schematics/column_mirror.sch | PMOS diode and three equal copies, two 4.2u/1.8u units each, gate tied to VMIR while PRECHARGE is high |
 | current_comparator | schematics/current_comparator.sch | Four equal front ends (A, B and two spares): pass gate, dump switch, hold switch. Shift driver, dynamic PMOS pre-amplifier, NMOS StrongARM, SR latch for T, DONE after T |
