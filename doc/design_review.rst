@@ -190,3 +190,9 @@ These changes were made during design. No independent review of them has been he
    * - VMIR from two replica units with no capacitor (R15)
      - A third unit recovered faster but took the supply current 0.6 uA over its limit.
      - read bench's first read; idd bench
+   * - The supply current averaged over reads 11 to 14 of 14, not reads 2 to 4
+     - The clamps' start-up after reset moves VBN and VBP by about 50 mV, and they take about
+       500 ns to come within 2 mV, carrying every bleed and refill with them. Reads 2 to 4 gave
+       363.3 uA and the settled reads 350.8 uA. The comparators draw about 86 uA of it against
+       the 10 uA budgeted, mostly in their drawn wiring.
+     - idd bench, which prints both averages and the drift of VBN and VBP

@@ -21,7 +21,7 @@ nukta-sense is the read path of a two-bit-per-cell resistive trim memory on IHP 
 
 ## Results
 
-The figures below come from the CI run on commit b06d8e5 (`make test` on a clean clone, 2026-12-19), with the column mirror, the comparator and the capacitor arrays simulated from their extracted layouts and the other blocks from their schematics, except where the Source column names another run. The idd bench changed after that run, which stopped at 82.8 ns and gave no figure. The worst corner is the one that gave the figure shown.
+The figures below come from the CI run on commit 2d3e130 (`.ci/run` on a clean clone with an empty HOME, 2026-12-20), with the column mirror, the comparator and the capacitor arrays simulated from their extracted layouts and the other blocks from their schematics. The worst corner is the one that gave the figure shown.
 
 | Row | Limit | Figure | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -30,15 +30,15 @@ The figures below come from the CI run on commit b06d8e5 (`make test` on a clean
 | ripple_codes | 16 reads | 16 in all 20 runs (5 corners, 4 phases) | all | extracted cells, CI | met |
 | bitline_error | 30 mV | 18.83 mV | sf_hot | extracted cells, CI | met |
 | access_time | 25 ns | 23.76 ns | ss_cold | extracted cells, CI | met |
-| offset_3u75 | -0.4 to 0.4 uA, mean +/- 3 sigma | mean -0.292 uA, sigma 0.161 uA, 28 of 30 samples, so -0.78 to +0.19 uA | tt | extracted cells, CI | not met, pending |
-| offset_3u75_stretch | -0.25 to 0.25 uA | as above | tt | extracted cells, CI | not met (stretch) |
-| supply_current | 360 uA | 350.8 uA over reads 11 to 14 (363.3 uA over reads 2 to 4, while the biases settle from reset) | tt | extracted cells, `signoff sim signoff/nukta_sense.toml idd --corner tt` on 2026-12-20 with the bench as it stands | met |
+| offset_3u75 | -0.4 to 0.4 uA, mean +/- 3 sigma | mean -0.292 uA, sigma 0.161 uA over 28 of 30 samples, so -0.78 to +0.19 uA | tt | extracted cells, CI | not measured by signoff (2 samples without a figure), not met, pending |
+| offset_3u75_stretch | -0.25 to 0.25 uA | as above | tt | extracted cells, CI | not measured by signoff, not met (stretch) |
+| supply_current | 360 uA | 350.83 uA over reads 11 to 14 (363.3 uA over reads 2 to 4, while the biases settle from reset) | tt | extracted cells, CI | met |
 | clamp_stability | 45 deg | 51.48 deg | ff_hot | schematic clamps, CI | met |
 | latch_to_valid | 2.8 ns | 3.50 ns | ss_cold | extracted cells, CI | not met, pending |
 | read_noise | 30 nA | 21.3 nA | ff_hot | schematic, CI | met |
 | model_agreement, sequencer_bench, sequencer_reset, flow_routing, flow_setup, flow_hold | | | | | not built yet, pending |
 
-Two samples of the offset search gave no figure in that run: sample 14 stopped because its first read decided otherwise than the search required, and sample 27 did not trip within its 12 reads. read_noise is the difference current noise of one threshold from .noise, which you can set against the 0.133 uA sigma that the offset budget leaves for noise.
+Two samples of the offset search gave no figure in that run, so signoff reports the row as not measured: in sample 14 the first read after reset decided otherwise than read 5 at the same cell, and sample 27 found no trip point within its 12 reads. The mean and sigma shown are over the other 28. read_noise is the difference current noise of one threshold from .noise, which you can set against the 0.133 uA sigma that the offset budget leaves for noise.
 
 The cell configurations gave these figures in the same CI run:
 
@@ -58,7 +58,7 @@ The runs outside CI gave these figures, all with the drawn cells extracted:
 | `make offset-corners`, 3.75 uA | 2a92588 | ss_cold 29 of 30, mean -0.213 uA, sigma 0.142 uA; sf_hot 25 of 30, mean -0.274 uA, sigma 0.181 uA |
 | `make crossed` | 2a92588 | mirror, clamp loops and noise within their rows at all 11 crossed corners; the comparator decides every case at 10 of them, and misses one case at ss, 1.08 V, -40 C with passives at bcs (pending key crossed_comparator) |
 
-The thresholds run was made on an earlier comparator layout than the one at b06d8e5, so read its figures as an indication. CPU time is the open row read_cpu: one 16-read transient takes about 556 s of CPU at ss_cold, and the CI run took 44 min 17 s of wall time on 8 cores (325 core-minutes).
+The thresholds run was made on an earlier comparator layout than the present one, so read its figures as an indication. CPU time is the open row read_cpu: one 16-read transient takes about 556 s of CPU at ss_cold, and the CI run took 40 min 39 s of wall time on 8 cores.
 
 ## Use
 
