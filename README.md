@@ -53,12 +53,12 @@ The runs outside CI gave these figures, all with the drawn cells extracted:
 
 | Run | Commit | Result |
 |---|---|---|
-| `make thresholds`, 7.5 uA | f0a59ac | 22 of 30 samples, mean -0.095 uA, sigma 0.199 uA; 7 ran out of reads, 1 stopped on its first read |
-| `make thresholds`, 15 uA | f0a59ac | 16 of 30 samples, mean 0.004 uA, sigma 0.321 uA; 8 ran out of reads, 6 stopped on their first read |
+| `make thresholds`, 7.5 uA | 5eaa512 | 22 of 30 samples, mean -0.207 uA, sigma 0.251 uA, so -0.96 to +0.55 uA at 3 sigma. 5 found no trip point within 12 reads, and in 3 the first read after reset decided otherwise than a later read of the same cell |
+| `make thresholds`, 15 uA | 5eaa512 | 20 of 30 samples, mean -0.093 uA, sigma 0.247 uA, so -0.83 to +0.65 uA at 3 sigma. 8 found no trip point within 12 reads, and in 2 the first read after reset decided otherwise |
 | `make offset-corners`, 3.75 uA | 2a92588 | ss_cold 29 of 30, mean -0.213 uA, sigma 0.142 uA; sf_hot 25 of 30, mean -0.274 uA, sigma 0.181 uA |
 | `make crossed` | 2a92588 | mirror, clamp loops and noise within their rows at all 11 crossed corners; the comparator decides every case at 10 of them, and misses one case at ss, 1.08 V, -40 C with passives at bcs (pending key crossed_comparator) |
 
-The thresholds run was made on an earlier comparator layout than the present one, so read its figures as an indication. CPU time is the open row read_cpu: one 16-read transient takes about 556 s of CPU at ss_cold, and the CI run took 40 min 39 s of wall time on 8 cores.
+Each offset figure is taken over the samples that gave one, and signoff reports a row with a sample missing as not measured. CPU time is the open row read_cpu: one 16-read transient takes about 556 s of CPU at ss_cold, and the CI run took 40 min 39 s of wall time on 8 cores.
 
 ## Use
 
