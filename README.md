@@ -33,9 +33,9 @@ The figures below come from the CI run on commit 2d3e130 (`.ci/run` on a clean c
 | offset_3u75 | -0.4 to 0.4 uA, mean +/- 3 sigma | mean -0.292 uA, sigma 0.161 uA over 28 of 30 samples, so -0.78 to +0.19 uA | tt | extracted cells, CI | not measured by signoff (2 samples without a figure), not met, pending |
 | offset_3u75_stretch | -0.25 to 0.25 uA | as above | tt | extracted cells, CI | not measured by signoff, not met (stretch) |
 | supply_current | 360 uA | 350.83 uA over reads 11 to 14 (363.3 uA over reads 2 to 4, while the biases settle from reset) | tt | extracted cells, CI | met |
-| clamp_stability | 45 deg | 51.48 deg | ff_hot | schematic clamps, CI | met |
+| clamp_stability | 45 deg | 51.48 deg | ff_hot | schematic clamps and bias_gen, extracted mirrors, CI | met |
 | latch_to_valid | 2.8 ns | 3.50 ns | ss_cold | extracted cells, CI | not met, pending |
-| read_noise | 30 nA | 21.3 nA | ff_hot | schematic, CI | met |
+| read_noise | 30 nA | 21.3 nA | ff_hot | schematic clamps and bias_gen, extracted mirrors, CI | met |
 | model_agreement, sequencer_bench, sequencer_reset, flow_routing, flow_setup, flow_hold | | | | | not built yet, pending |
 
 Two samples of the offset search gave no figure in that run, so signoff reports the row as not measured: in sample 14 the first read after reset decided otherwise than read 5 at the same cell, and sample 27 found no trip point within its 12 reads. The mean and sigma shown are over the other 28. read_noise is the difference current noise of one threshold from .noise, which you can set against the 0.133 uA sigma that the offset budget leaves for noise.
@@ -96,7 +96,7 @@ The array model (benches/array.spice) is the bench's: cells of a temperature-ind
 
 | Block | File | Function |
 |---|---|---|
-| bias_gen | schematics/bias_gen.sch | OTA biases from IBIAS, VBN for the bleeds from a 2.5 uA stack of 2u units, and VMIR from two replica units of the mirror diode at 3.75 uA each |
+| bias_gen | schematics/bias_gen.sch | OTA biases from IBIAS, and VMIR from two replica units of the mirror diode at 3.75 uA each |
 | bitline_clamp | schematics/bitline_clamp.sch | Symmetric OTA and NMOS clamp holding a bitline at VREF, running whenever RST_N is high, with a 3.1 uA bleed returned into DRAIN |
 | column_mirror | schematics/column_mirror.sch | PMOS diode and three equal copies, two 4.2u/1.8u units each, gate tied to VMIR while PRECHARGE is high |
 | current_comparator | schematics/current_comparator.sch | Four equal front ends (A, B and two spares): pass gate, dump switch, hold switch. Shift driver, dynamic PMOS pre-amplifier, NMOS StrongARM, SR latch for T, DONE after T |

@@ -154,11 +154,11 @@ Each of these was found by `signoff run` on the configuration of the drawn cell 
 | Extracted, the comparator carries about 540 fF of wiring against 7 fF of estimates, and decides in 2.2 to 3.9 ns. | The schematic was sized for 1 fF per node. | Partly fixed by resizing (see the attempts above); the decision row stays open. |
 | Extracted at ss_cold the read bench stopped with 'timestep too small' at 17.97 ns. | A 250 ps maximum time step, taken to save CPU. | The 100 ps maximum step is kept: the same deck ran to its end at 100 ps with the trapezoidal rule, and at 250 ps with the Gear rule, both in 556 s. |
 | The supply current reached 360.6 uA at tt against 360 uA (idd bench, extracted comparators). | The spare copies now conduct, and VMIR had three replica units. | VMIR from two replica units: 342.6 uA. |
-| The idd bench at tt stopped with 'timestep too small' at 82.8 ns in the CI run on commit b06d8e5, so supply_current had no figure. | It kept the 250 ps maximum step that the read bench had dropped. | The 100 ps step of the other transient benches: the bench runs through, and a 50 ps step gives 362.4 uA against 363.3 uA at 100 ps. |
+| The idd bench at tt stopped with 'timestep too small' at 82.8 ns in the CI run on commit b06d8e5, so supply_current had no figure. | It kept the 250 ps maximum step that the read bench had dropped. | The 100 ps step of the other transient benches: the bench runs through, and a 50 ps step gives 362.4 uA against 363.3 uA at 100 ps (tt, extracted cells). |
 | With the 100 ps step the supply current was 363.3 uA at tt against 360 uA (idd bench averaging reads 2 to 4, extracted cells). The 342.6 uA above came from the 250 ps step on an earlier comparator layout; which of the two made the difference was not separated. | Per block at tt: sequencer 71.9 uA, four clamps 23.9 uA each, comparators 31.4, 28.2 and 26.8 uA against 10 uA budgeted for all three (their drawn wiring), mirrors 75.6 uA in all, bias_gen 32.5 uA. The window also fell while the biases settled from reset: the clamps' start-up lifts VBN from 0.472 to 0.532 V and pulls VBP from 0.508 to 0.458 V, and both settle with a time constant near 160 ns, so each column's bleed and refill, which its mirror carries four times, ran high. | The idd bench now reads 14 times and averages reads 11 to 14, where VBN and VBP move by less than 1 mV and sit within 1.5 mV of their values before reset: 350.8 uA, with 363.3 uA over reads 2 to 4 printed beside it (`signoff sim signoff/nukta_sense.toml idd --corner tt`, extracted cells, 14 min of CPU). Open: the biases' slow recovery from reset, which the read bench's first reads pass through. |
 | A 2.5 uA VBN branch of one 1u/2u PMOS and one 0.5u/2u diode, to save 7.5 uA, raised the supply current to 370.5 uA (idd bench, reads 2 to 4, tt, extracted cells). | The narrow diode sits 18 mV above the 2u/2u one at equal density, so each bleed ran higher. | Rejected. |
 | A 2.5 uA VBN branch of four 4u/2u PMOS units and four 2u/2u diode units, within 2 to 4 mV of the single pair at the five corners, gave 364.3 uA (idd bench, reads 2 to 4, tt, extracted cells). | The weaker diode lets the start-up kick last longer: VBN averaged 0.517 V over the window against 0.491 V. | Rejected. |
-| Clock gating of the sequencer's flip-flops (yosys clockgate with the kit's sg13g2_lgcp_1) saved only 1.2 uA (67.8 to 67.0 uA, idd bench, tt). | With one read every 50 ns the gated flip-flops are busy, or see SE change, in 7 or 8 cycles of 10, and each gating cell takes clock power of its own. | Rejected. |
+| Clock gating of the sequencer's flip-flops (yosys clockgate with the kit's sg13g2_lgcp_1) saved only 1.2 uA (67.8 to 67.0 uA, idd bench, tt, extracted cells). | With one read every 50 ns the gated flip-flops are busy, or see SE change, in 7 or 8 cycles of 10, and each gating cell takes clock power of its own. | Rejected. |
 
 ## Attempts on the read bench's CPU time
 
