@@ -53,6 +53,31 @@ offset-corners: all
 crossed: all
 	signoff sim benches/crossed/crossed_corners.toml comparator mirror loop noise --out build/crossed
 
+# Model bench at tt: block runs, the model in Icarus and a short transistor read
+.PHONY: model
+model: all
+	signoff sim signoff/nukta_sense.toml model --corner tt
+
+# Code error rate of the model over cell spreads at tt, outside CI
+.PHONY: error-rate
+error-rate: all
+	signoff sim benches/model_runs.toml error_rate --corner tt --out build/error_rate
+
+# Sequencer bench and reset test in Icarus
+.PHONY: sequencer-bench
+sequencer-bench:
+	python3 tb/sequencer/run_sequencer.py build/sequencer
+
+# Stock OpenROAD flow on the sequencer
+.PHONY: flow
+flow:
+	python3 flow/run_flow.py build/flow
+
+# Plots of the datasheet, from the runs named in scripts/datasheet_plots.py
+.PHONY: plots
+plots:
+	python3 scripts/datasheet_plots.py --out doc
+
 # Tests and sign-off of every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all

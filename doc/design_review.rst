@@ -78,15 +78,17 @@ carried into the design, and the bench or run in this project that covers it.
      - At tt most of the access time is the clock schedule, so a model with no analog delay
        would still agree within 15 %.
      - minor
-     - The model bench will also print LATCH to VALID and A - B at LATCH for every level.
-     - the model, which is not built yet (listed in signoff/pending)
+     - The model bench also prints LATCH to VALID and A - B at LATCH for every level.
+     - model bench: rows model_latch_valid (within 0.3 ns) and model_difference (A - B of the
+       comparators next to each level within 20 %)
    * - S1
      - VALID is still high at the first CLK edge after SE rises, because LATCH falls only after
        that edge, so a host that polls VALID on every edge takes the previous code.
      - serious
      - The port table states that a host ignores VALID and D at the first CLK edge after SE
        rises.
-     - the sequencer's own bench, which is not built yet (listed in signoff/pending)
+     - sequencer bench (tb/sequencer/read_sequencer_tb.sv), whose host polls VALID on every
+       edge and ignores the first after SE
    * - S2
      - Reset powers the clamps down, and a read that starts in the cycle after reset release
        latches before the clamps have settled.

@@ -44,10 +44,12 @@ module read_sequencer #(
   assign sync_reset_n = reset_synchroniser[1];
 
   // Detect and queue requests
-  // An SE rise is never dropped. One sampled while the sequencer is busy (in
-  // the reset wait, or in cycles 1 to READ_CYCLES - 1 of a read) is held as
-  // pending, and its read starts at the first idle edge, so reads start at
-  // least READ_CYCLES apart. Several rises while busy make one read.
+  // An SE rise sampled from the third edge after reset release on is never
+  // dropped; the two edges before it still hold the synchroniser in reset. One
+  // sampled while the sequencer is busy (in the reset wait, or in cycles 1 to
+  // READ_CYCLES - 1 of a read) is held as pending, and its read starts at the
+  // first idle edge, so reads start at least READ_CYCLES apart. Several rises
+  // while busy make one read.
   logic se_previous;
   logic pending;
   logic [COUNT_BITS-1:0] count;

@@ -173,3 +173,16 @@ The limit is 6 core-minutes for a 16-read transient at one corner. Most of the t
 | The final read path with extracted cells and a 100 ps step (ss_cold) | 556 s | open: listed in signoff/pending |
 
 The offset searches do not carry the sequencer: they drive the read core's controls from sources at the sequencer's instants, about 90 s a sample at tt (extracted cells).
+
+## Model bench
+
+Runs of `signoff sim signoff/nukta_sense.toml model --corner tt`, with the drawn cells extracted.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The mirror run gave a copy current of 10.3 uA when PRECHARGE fell, for a 2.5 uA cell. | The diodes were driven by ideal current sinks, which pull a diode's drain without limit while PRECHARGE ties its gate to VMIR. | Each diode is driven by its clamp and a column, as in a read. |
+| The settling fit found the copy settling the wrong way. | The fit began at PRECHARGE falling, where the release injects a spike of up to 9 uA for about 0.2 ns. | The pre-bias and time constant are fitted by least squares from 0.3 to 15 ns after the release. |
+| The clamp fit gave a select resistance of -323 Ohm. | The clamp's bleed loop leaves 0.18 uA in the mirror diode with the word line off, which the fit took as cell current. | The model adds that standing current, measured in the mirror runs, to each column, and the fit takes it off. |
+| The comparator run at 3.75 uA decided A 1.5 % below B as above it. | Cases of +/-1.5 % lie within the comparator's own offset. | The cases step by 20, 10 and 4 % either side, and the offset is taken midway between the cases that decide each way. |
+| The model's LATCH to VALID was 0.38 ns short of the transistors' (1.78 against 2.16 ns). | The RTL has no delay, while the synthesised flip-flops take 0.29 ns from CLK to LATCH and the AND of the DONE flags 0.19 ns. | A run of the synthesised sequencer gives both delays, which the model puts on its outputs. The error is 0.19 ns. |
+| The sequencer run took 150 s of CPU for 140 ns. | `tran 10p` limited every step to 10 ps. | `tran 20p 140n 0 100p`, as the read bench: 33 s. |
