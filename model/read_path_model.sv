@@ -153,7 +153,23 @@ module read_path_model #(
   always @(negedge PRECHARGE) precharge_fall = $realtime;
   always @(negedge HOLD) hold_fall = $realtime;
 
-  // Integration until LATCH
+  // Comparators
+  // The SR latches power up at 0 in the model. The drawn latches power up at random, which
+  // the sequencer hides by forcing D to 0 in reset.
+  initial begin
+    T = 3'b000;
+    DONE = 3'b000;
+  end
+
+  task automatic decide(input int k, input real difference);
+    #(decision_delay(difference));
+    if (LATCH) begin
+      T[k] = difference < 0.0;
+      DONE[k] = 1'b1;
+    end
+  endtask
+
+  // Integration until LATCH, then the decisions
   // A threshold offset moves the trip point up, so it is taken off the data copy.
   always @(posedge LATCH) begin
     latch_rise = $realtime;
@@ -166,38 +182,11 @@ module read_path_model #(
     difference_1 = node_a_1 - node_b_1 - VOS_1;
     difference_2 = node_a_2 - node_b_2 - VOS_2;
     difference_3 = node_a_3 - node_b_3 - VOS_3;
-  end
-
-  // Comparators
-  // The SR latches power up at 0 in the model. The drawn latches power up at random, which
-  // the sequencer hides by forcing D to 0 in reset.
-  initial begin
-    T = 3'b000;
-    DONE = 3'b000;
-  end
-
-  always @(posedge LATCH) begin : decide_1
-    #(decision_delay(difference_1));
-    if (LATCH) begin
-      T[1] = difference_1 < 0.0;
-      DONE[1] = 1'b1;
-    end
-  end
-
-  always @(posedge LATCH) begin : decide_2
-    #(decision_delay(difference_2));
-    if (LATCH) begin
-      T[2] = difference_2 < 0.0;
-      DONE[2] = 1'b1;
-    end
-  end
-
-  always @(posedge LATCH) begin : decide_3
-    #(decision_delay(difference_3));
-    if (LATCH) begin
-      T[3] = difference_3 < 0.0;
-      DONE[3] = 1'b1;
-    end
+    fork
+      decide(1, difference_1);
+      decide(2, difference_2);
+      decide(3, difference_3);
+    join_none
   end
 
   always @(negedge LATCH) begin : release_done
