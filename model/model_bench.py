@@ -17,14 +17,15 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model_fit  # noqa: E402
 from model_fit import FitError  # noqa: E402
 import read_measure  # noqa: E402
+from loop import BenchError, environment_for, required_file  # noqa: E402
 
 VREF = 0.2
 LEVELS = (10e3, 20e3, 40e3, 80e3)
 REFERENCES = (13.3e3, 26.7e3, 53.3e3)
 THRESHOLDS = (15e-6, 7.5e-6, 3.75e-6)
 MIRROR_CELLS = (80e3, 53.3e3, 40e3, 26.7e3, 20e3, 13.3e3, 10e3)
-# Comparator cases: A against B as a share of B's current, alternating so that T flips
-# The drawn comparator's own offset is near -7 % at 3.75 uA, so the steps bracket it.
+# Comparator cases: A against B as a share of B's current, alternating so that T flips.
+# Cases of 1.5 % fell within the drawn comparator's own offset, so the smallest step is 4 %.
 COMPARATOR_STEPS = (0.2, -0.2, 0.1, -0.1, 0.04, -0.04)
 CAPACITOR_ARRAYS = ("integrating_capacitors_15u", "integrating_capacitors_7u5", "integrating_capacitors_3u75")
 # Comparators whose threshold is next to each level, where A - B is compared
@@ -38,25 +39,11 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted d
                      r"could not find", re.I | re.M)
 
 
-class BenchError(RuntimeError):
-    """Raised when the bench cannot produce its figures."""
-
-
 def progress(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
 
 
 # Files and simulator
-
-def required_file(variable):
-    value = os.environ.get(variable)
-    if not value:
-        raise BenchError(f"{variable} is not set")
-    path = Path(value).resolve()
-    if not path.is_file():
-        raise BenchError(f"{variable} names {path}, which does not exist")
-    return path
-
 
 def top_levels(folder):
     """read_path and read_core alone, since the leaf cells come from the sign-off netlist."""
@@ -73,16 +60,6 @@ def top_levels(folder):
     path = folder / "top_levels.spice"
     path.write_text("* read_path and read_core, taken from build/spice/read_path.spice\n" + "\n\n".join(kept) + "\n")
     return path
-
-
-def environment_for(folder):
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    if "SPICE_USERINIT_DIR" not in environment and not (folder / ".spiceinit").exists():
-        kit = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-        if not kit.exists():
-            raise BenchError(f"no ngspice start-up file: {kit} is missing")
-        shutil.copy(kit, folder / ".spiceinit")
-    return environment
 
 
 def start_spice(name, text, folder, environment):

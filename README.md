@@ -21,7 +21,7 @@ nukta-sense is the read path of a two-bit-per-cell resistive trim memory on IHP 
 
 ## Results
 
-The figures below come from the CI run on commit 2d3e130 (`.ci/run` on a clean clone with an empty HOME, 2026-12-20), with the column mirror, the comparator and the capacitor arrays simulated from their extracted layouts and the other blocks from their schematics. The worst corner is the one that gave the figure shown.
+The figures below come from the CI run on commit e613a06 (`.ci/run` on a clean clone with an empty HOME, 2026-12-20), with the column mirror, the comparator and the capacitor arrays simulated from their extracted layouts and the other blocks from their schematics. The worst corner is the one that gave the figure shown.
 
 | Row | Limit | Figure | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -34,9 +34,23 @@ The figures below come from the CI run on commit 2d3e130 (`.ci/run` on a clean c
 | offset_3u75_stretch | -0.25 to 0.25 uA | as above | tt | extracted cells, CI | not measured by signoff, not met (stretch) |
 | supply_current | 360 uA | 350.83 uA over reads 11 to 14 (363.3 uA over reads 2 to 4, while the biases settle from reset) | tt | extracted cells, CI | met |
 | clamp_stability | 45 deg | 51.48 deg | ff_hot | schematic clamps and bias_gen, extracted mirrors, CI | met |
-| latch_to_valid | 2.8 ns | 3.50 ns | ss_cold | extracted cells, CI | not met, pending |
-| read_noise | 30 nA | 21.3 nA | ff_hot | schematic clamps and bias_gen, extracted mirrors, CI | met |
-| model_agreement, sequencer_bench, sequencer_reset, flow_routing, flow_setup, flow_hold | | | | | not built yet, pending |
+| model_agreement | 15 % | 1.21 % (worst level, access time) | tt | model against extracted cells, CI | met |
+| sequencer_bench | 0 failures | 0 | tt | Icarus, CI | met |
+| sequencer_reset | 0 outputs | 0 | tt | Icarus, CI | met |
+| flow_routing | 0 violations | 0 | tt | flow, CI | met |
+| flow_setup | 0 ns | 0.042 ns | slow Liberty corner | flow, CI | met |
+| flow_hold | 0 ns | 0.140 ns | fast Liberty corner | flow, CI | met |
+
+The project's own rows in signoff/nukta_sense.toml gave these figures in the same run:
+
+| Row | Limit | Figure | Source | Status |
+|---|---|---|---|---|
+| latch_to_valid | 2.8 ns | 3.50 ns at ss_cold | extracted cells, CI | not met, pending |
+| read_noise | 30 nA | 21.3 nA at ff_hot | schematic clamps and bias_gen, extracted mirrors, CI | met |
+| model_latch_valid | 0.3 ns, model against transistors | 0.19 ns | model against extracted cells, CI | met |
+| model_difference | 20 %, A - B at LATCH of the comparators next to each level | 11.6 % | model against extracted cells, CI | met |
+| model_codes | 12 reads | 12 | model, CI | met |
+| model_margin | 10 mV | 18.7 mV (comparator 3 reading 44 kOhm) | model, CI | met |
 
 Two samples of the offset search gave no figure in that run, so signoff reports the row as not measured: in sample 14 the first read after reset decided otherwise than read 5 at the same cell, and sample 27 found no trip point within its 12 reads. The mean and sigma shown are over the other 28. read_noise is the difference current noise of one threshold from .noise, which you can set against the 0.133 uA sigma that the offset budget leaves for noise.
 
@@ -57,12 +71,13 @@ The runs outside CI gave these figures, all with the drawn cells extracted:
 | `make thresholds`, 15 uA | 5eaa512 | 20 of 30 samples, mean -0.093 uA, sigma 0.247 uA, so -0.83 to +0.65 uA at 3 sigma. 8 found no trip point within 12 reads, and in 2 the first read after reset decided otherwise |
 | `make offset-corners`, 3.75 uA | 2a92588 | ss_cold 29 of 30, mean -0.213 uA, sigma 0.142 uA; sf_hot 25 of 30, mean -0.274 uA, sigma 0.181 uA |
 | `make crossed` | 2a92588 | mirror, clamp loops and noise within their rows at all 11 crossed corners; the comparator decides every case at 10 of them, and misses one case at ss, 1.08 V, -40 C with passives at bcs (pending key crossed_comparator) |
+| `make error-rate`, model | d289c74 | code error rate, 20000 reads of each level and spread: 0 at 2 and 4 % sigma for every level; at 6 % 0.015 % (40 kOhm); at 8 % 0.035, 0.085, 0.265 and 0 %; at 10 % 0.36, 0.40, 0.88 and 0 % (10, 20, 40 and 80 kOhm) |
 
-Each offset figure is taken over the samples that gave one, and signoff reports a row with a sample missing as not measured. CPU time is the open row read_cpu: one 16-read transient takes about 556 s of CPU at ss_cold, and the CI run took 40 min 39 s of wall time on 8 cores.
+Each offset figure is taken over the samples that gave one, and signoff reports a row with a sample missing as not measured. CPU time is the open row read_cpu: one 16-read transient takes about 556 s of CPU at ss_cold (442 s of analysis time in the CI run on e613a06), and that CI run took 43 min 0 s of wall time on 8 cores, the OpenROAD flow, the model bench and the four planted faults included.
 
 ## Use
 
-You need the machine's ngspice, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT, and the project's sign-off tool `signoff`. Only a last line of SIGNOFF PASS from `signoff` is signed off: SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.
+You need the machine's ngspice, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under FLOW_HOME, Python with numpy, scipy and matplotlib, and the IHP SG13G2 kit under PDK_ROOT, and the project's sign-off tool `signoff`. Only a last line of SIGNOFF PASS from `signoff` is signed off: SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.
 
 | Command | What it does |
 |---|---|
@@ -72,9 +87,16 @@ You need the machine's ngspice, xschem, Magic, Netgen, KLayout, Yosys with read_
 | `make thresholds` | Runs the offset search at the 7.5 and 15 uA thresholds on 30 fixed-seed samples at tt |
 | `make offset-corners` | Runs the offset search at 3.75 uA on 30 fixed-seed samples at ss_cold and at sf_hot |
 | `make crossed` | Runs each block's own bench once at the crossed corners of benches/crossed/crossed_corners.toml |
+| `make model` | Runs the model bench at tt: block runs, the model in Icarus and a short transistor read |
+| `make error-rate` | Runs the model's code error rate over cell spreads at tt |
+| `make sequencer-bench` | Runs the sequencer's Icarus bench and reset test |
+| `make flow` | Takes the sequencer through the stock OpenROAD flow into build/flow |
+| `make plots` | Draws the datasheet's plots into doc/ from a `make test` run and a `make error-rate` run |
 | `make doc/core_layout.png` | Draws the picture of the drawn cells below |
 
-`.ci/run` installs what it needs and runs `make test` from a clean build. The make targets other than `make test` lie outside CI, because they take longer than CI allows; their last results are recorded below.
+`.ci/run` installs what it needs and runs `make test` from a clean build. `make thresholds`, `make offset-corners`, `make crossed` and `make error-rate` lie outside CI, because they take longer than CI allows; their last results are recorded above. The model, sequencer and flow targets run benches that CI also runs.
+
+The datasheet, doc/datasheet.md, gives the ports, the read timing and the electrical characteristics over the corners, with its plots.
 
 ## Benches
 
@@ -89,8 +111,27 @@ You need the machine's ngspice, xschem, Magic, Netgen, KLayout, Yosys with read_
 | comparator | benches/comparator.sp | The comparator with its 3.75 uA capacitor array at the supply less 50 mV: 12 cases of B from 0.1 to 0.45 V and A 5 mV above or below, or at 0 V or VDD |
 | mirror | benches/mirror.sp | The column mirror settling from a 3.75 uA pre-bias to a 2.78 uA read |
 | capacitors | benches/capacitors.sp | Node capacitance of the three capacitor arrays, and B and the spares against A |
+| model | model/model_bench.py | Block runs at the corner (clamp level and column current at seven cells, mirror gain, pre-bias and settling at seven cells with the clamps driving the diodes, each comparator's node capacitance, offset and decision time, the synthesised sequencer's delays), the model with those parameters in Icarus, and one transistor read of each level; prints the model against the transistors for every level |
+| sequencer | tb/sequencer/run_sequencer.py | The sequencer's self-checking bench around the model (tb/sequencer/read_sequencer_tb.sv) and its reset test (tb/sequencer/reset_tb.sv) in Icarus |
+| flow | flow/run_flow.py | The stock OpenROAD flow on the sequencer (flow/config.mk, flow/constraint.sdc), timed with one Liberty corner at a time |
+| error_rate | model/model_bench.py --error-rate | The block runs, then 20000 model reads of each level for each cell spread (model/error_rate.py), in benches/model_runs.toml |
 
 The array model (benches/array.spice) is the bench's: cells of a temperature-independent resistor behind an sg13_lv_nmos select device, the data column, the reference columns and word-line drivers of kit gates. The offset searches drive the read core's controls from sources at the sequencer's instants (benches/dut_read_core.inc); the other transient benches run the whole read path (benches/dut_read_path.inc).
+
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project, and it must fail the item named.
+
+| Fault | Patch | Fails |
+|---|---|---|
+| The clamp compensation capacitor a digit short | tests/faults/clamp_compensation.patch | clamp_stability |
+| The 15 uA comparator's integrating capacitors a decade too wide, in the schematic and the drawing script | tests/faults/integrating_capacitor_decade.patch | model_margin |
+| VALID left ungated by DONE[3] | tests/faults/sequencer_valid_gate.patch | sequencer_bench |
+| A mirror unit wired to the wrong output in the drawing script | tests/faults/mirror_unit_net.patch | LVS of column_mirror |
+
+## Real-number model
+
+model/read_path_model.sv models the analog read path as equations around the sequencer's RTL, and runs in Icarus. Its parameters are overrides that the model bench writes from block runs at the corner. The datasheet gives its equations and its agreement with the transistors.
 
 ## Blocks
 
@@ -138,4 +179,4 @@ In signoff/nukta_sense.toml these cells are simulated from their extracted layou
 | D[1:0] | output | code, D = T1 + T2 + T3 |
 | VALID | output | high once all three comparators have decided |
 
-A read runs for 6 CLK cycles from the edge that registers SE, so reads may follow each other every 30 ns. WLEN and PRECHARGE rise at that edge, PRECHARGE falls one cycle later, HOLD falls after two and LATCH rises after three, and WLEN falls and HOLD rises after four. VALID falls after the edge that registers SE, so you must ignore VALID and D at the first CLK edge after you raise SE. After RST_N rises the sequencer waits 20 cycles (RESET_WAIT) for the clamps to settle, and a read requested during the wait starts at the 22nd edge after reset release.
+A read runs for 6 CLK cycles from the edge that registers SE, so reads may follow each other every 30 ns. WLEN and PRECHARGE rise at that edge, PRECHARGE falls one cycle later, HOLD falls after two and LATCH rises after three, and WLEN falls and HOLD rises after four. VALID falls after the edge that registers SE, so you must ignore VALID and D at the first CLK edge after you raise SE. After RST_N rises the sequencer waits 20 cycles (RESET_WAIT) for the clamps to settle, and a read requested during the wait starts at the 22nd edge after reset release. An SE rise sampled by the first two edges after the release is not seen, because the reset synchroniser still holds the sequencer in reset then.

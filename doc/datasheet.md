@@ -1,0 +1,204 @@
+# nukta-sense datasheet
+
+nukta-sense reads one cell of a two-bit-per-cell resistive trim memory on IHP SG13G2 and returns its 2-bit code. You connect it to a 16-row column and three reference columns, give it a 0.2 V reference, a 10 uA bias and a 200 MHz clock, and raise SE once per read. It returns the code on D[1:0] with VALID about 22 ns later.
+
+It is a current-mode flash converter. A regulated clamp holds the selected bitline at 0.2 V, so the cell current is 0.2 V over the cell resistance. A PMOS mirror copies that current to three integrating nodes. Each node integrates for one clock cycle against a twin node fed by a reference column (13.3, 26.7 and 53.3 kOhm cells through the same clamp, select device and mirror), and a clocked comparator on each pair decides whether the cell current lies above or below that reference. A synthesised sequencer runs the read in whole clock cycles and turns the thermometer code into binary.
+
+Figures in this sheet say where they come from: "extracted" figures simulate the column mirror, the comparator and the capacitor arrays from their drawn and extracted layouts, with the clamps, bias_gen and the decoupling as schematics; "model" figures come from the real-number model; "flow" figures from the routed sequencer. Each names the run that made it.
+
+## Block diagram
+
+```
+            VREF (gates only)         VMIR, VBP, VBN from bias_gen (IBIAS 10 uA)
+                 |                        |
+   BL ---- bitline_clamp ---- column_mirror (diode + 3 copies) ----> A1 A2 A3
+   RBLk -- bitline_clamp ---- column_mirror (diode + 3 copies) ----> Bk, and the spare inputs
+                                                                     of the other two comparators
+   (Ak, Bk) -- current_comparator k with its integrating capacitors --> Tk, DONEk
+   read_sequencer: CLK SE RST_N -> WLEN PRECHARGE HOLD LATCH;  T -> D[1:0];  LATCH & DONE -> VALID
+```
+
+## Levels and codes
+
+| Level | Cell | Cell current at -10 / 0 / +10 % (uA) | D[1:0] |
+|---|---|---|---|
+| 0 | 10 kOhm | 22.2 / 20.0 / 18.2 | 00 |
+| 1 | 20 kOhm | 11.1 / 10.0 / 9.09 | 01 |
+| 2 | 40 kOhm | 5.56 / 5.00 / 4.55 | 10 |
+| 3 | 80 kOhm | 2.78 / 2.50 / 2.27 | 11 |
+
+The thresholds lie at 15, 7.5 and 3.75 uA. The 3.75 uA threshold has the least margin, 0.80 uA above it and 0.97 uA below.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| BL | analog | data bitline |
+| RBL1, RBL2, RBL3 | analog | reference bitlines (13.3, 26.7 and 53.3 kOhm cells) |
+| VREF | input | 0.2 V clamp level, gates only |
+| IBIAS | input | 10 uA drawn out of the pin |
+| CLK | input | 200 MHz sequencer clock |
+| RST_N | input | reset, active low; low also powers the clamps down |
+| SE | input | sense enable, synchronous; one read per rising edge |
+| WLEN | output | word-line enable to the array's row and reference-row drivers |
+| D[1:0] | output | code |
+| VALID | output | high once all three comparators have decided |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Supply ripple on VDD, square, 200 ps edges, through 5 Ohm | | | 100 | mVpp at 50 MHz |
+| CLK frequency | | 200 | 200 | MHz |
+| IBIAS | | 10 | | uA |
+| VREF | | 0.2 | | V |
+
+The sheet's corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs), ff_hot (1.32 V, 85 C, passives bcs), sf_hot (1.08 V, 85 C) and fs_cold (1.08 V, -40 C).
+
+## Read timing
+
+| Time from SE (ns) | Event |
+|---|---|
+| 0 | You raise SE, 0.3 ns after a rising CLK edge |
+| 4.7 | The next edge registers SE. WLEN and PRECHARGE rise, HOLD holds the nodes, LATCH falls and VALID falls |
+| 9.7 | PRECHARGE falls and the mirrors settle on their cell currents |
+| 14.7 | HOLD falls and the nodes integrate |
+| 19.7 | LATCH rises and the comparators decide |
+| 21.5 to 23.8 | VALID rises with D valid (access time below) |
+| 24.7 | WLEN falls. D and VALID hold until the next read |
+
+You may raise SE every 30 ns (6 cycles). Ignore VALID and D at the first CLK edge after you raise SE, and take D at the first later edge that samples VALID high. After RST_N rises, the sequencer waits 20 cycles for the clamps to settle; a read that you request during the wait starts at the 22nd edge after the release. An SE rise that the first two edges after the release sample is not seen, because the reset synchroniser still holds the sequencer in reset then. An SE rise that arrives while a read runs is held and starts the next read at the first idle edge.
+
+## Electrical characteristics
+
+Min and max are over the five corners; typ is tt. The transistor figures come from the CI run on e613a06, with the drawn cells extracted.
+
+| Parameter | Condition | Min | Typ | Max | Limit | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| Correct codes | 16 reads, every level at -10, 0 and +10 % and 4 repeats | 16 | 16 | 16 | 16 | reads | extracted |
+| Correct codes with ripple | as above, 100 mVpp 50 MHz ripple, 4 phases, 20 runs | 16 | 16 | 16 | 16 | reads | extracted |
+| Access time, SE to VALID | slowest of 16 reads | 21.54 | 22.28 | 23.76 | at most 25 | ns | extracted |
+| LATCH to VALID | slowest of 16 reads | 1.57 | 2.20 | 3.50 | at most 2.8, not met | ns | extracted |
+| Bitline error at LATCH | largest of 16 reads | 2.98 | 5.97 | 18.83 | at most 30 | mV | extracted |
+| Clamp loop phase margin | worst of 4 loops, 2.27 to 22.2 uA | 51.48 | 55.01 | 58.48 | at least 45 | deg | extracted mirrors |
+| Read noise | difference current, 1 kHz to 125 MHz, estimated from .noise | 19.18 | 20.29 | 21.30 | at most 30 | nA rms | extracted mirrors |
+| Supply current | reading 10 kOhm at 20 MHz, reads 11 to 14 | | 350.8 | | at most 360 | uA | extracted |
+| Offset at 3.75 uA | 30 samples, tt | | mean -0.292, sigma 0.161 | | mean +/- 3 sigma within +/-0.4, not met | uA | extracted |
+| Comparator decision, LATCH to DONE | comparator bench, 5 mV input | 1.82 | 2.18 | 3.93 | at most 2.0, not met | ns | extracted, current_comparator configuration |
+
+The read noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Two of the 30 offset samples gave no figure, so the mean and sigma are over 28; signoff reports the row as not measured.
+
+These runs outside CI add to the table, all with the drawn cells extracted:
+
+| Run | Commit | Result |
+|---|---|---|
+| `make offset-corners`, 3.75 uA | 2a92588 | ss_cold: mean -0.213 uA, sigma 0.142 uA over 29 of 30 samples. sf_hot: mean -0.274 uA, sigma 0.181 uA over 25 of 30 |
+| `make thresholds`, 7.5 uA | 5eaa512 | mean -0.207 uA, sigma 0.251 uA over 22 of 30 samples |
+| `make thresholds`, 15 uA | 5eaa512 | mean -0.093 uA, sigma 0.247 uA over 20 of 30 samples |
+
+## Unmet rows
+
+These rows of the specification are not met. Each stays open in signoff/pending with its best figure, and doc/failures.md records the attempts.
+
+| Row | Limit | Best figure | Source |
+|---|---|---|---|
+| offset_3u75 | mean +/- 3 sigma within +/-0.4 uA | -0.78 to +0.19 uA (mean -0.292, sigma 0.161 over 28 of 30) | extracted, CI |
+| latch_to_valid | 2.8 ns | 3.50 ns at ss_cold (1.93 ns on the schematic) | extracted, CI |
+| current_comparator decision | 2.0 ns | 3.93 ns at ss_cold | extracted, CI |
+| crossed_comparator | a decision in every case at 11 crossed corners | no DONE edge in one case at ss, 1.08 V, -40 C, passives bcs | extracted, `make crossed` on 2a92588 |
+| read_cpu | 360 s of CPU for the 16-read transient | 442 s of analysis time at ss_cold in the CI run, 556 s in the recorded attempts | extracted |
+
+## Real-number model
+
+model/read_path_model.sv models the analog read path as equations around the sequencer's own RTL, in Icarus. You drive it like the IP, with a real input `cell_resistance` in Ohm in place of the bitline:
+
+| Stage | Equation |
+|---|---|
+| Column current | I = (VREF + CLAMP_ERROR) / (R + SELECT_RESISTANCE - CLAMP_SLOPE) + IDLE_CURRENT |
+| Mirror copy from PRECHARGE falling | i(t) = G I + (P - G I) exp(-t / tau), with P = PREBIAS_CURRENT + PREBIAS_SLOPE x I and tau = TAU_AT_REFERENCE x (I / 3.75 uA) ^ -TAU_EXPONENT |
+| Node at LATCH | V = integral of i from HOLD falling to LATCH rising, over CAPACITANCE_k |
+| Decision | T_k = 1 when V_A - V_B - VOS_k < 0, DONE_k after DECISION_TIME + DECISION_SLOPE x ln(1 V / \|dV\|) |
+| Sequencer delays | LATCH and the other controls CLOCK_TO_OUTPUT after CLK, VALID VALID_DELAY after its last input |
+| Supply current | QUIESCENT_CURRENT + SEQUENCER_CURRENT + (1 + 3 G) x the four column currents |
+
+The model bench (model/model_bench.py, `make model`) finds the parameters from block runs at the same corner, and this table gives them at tt from the CI run on e613a06:
+
+| Parameter | Value at tt | Block run |
+|---|---|---|
+| CLAMP_ERROR, CLAMP_SLOPE, SELECT_RESISTANCE | 0.486 mV, -56.5 Ohm, 1386 Ohm | four clamps with columns at the four levels and the three references |
+| IDLE_CURRENT | 0.180 uA | mirror diode current of a clamp with its word line off |
+| MIRROR_GAIN | 1.0150 | data mirror at seven cells, settled copy over diode |
+| PREBIAS_CURRENT, PREBIAS_SLOPE | 2.049 uA, -0.1723 | least-squares fit of the copy from 0.3 to 15 ns after PRECHARGE falls |
+| TAU_AT_REFERENCE, TAU_EXPONENT | 10.47 ns, 0.204 | the same fit at seven cells |
+| CAPACITANCE_1, _2, _3 | 296.6, 168.0, 97.9 fF | each comparator with its array, node voltage against copy current |
+| VOS_1, _2, _3 | +0.91, +1.62, +2.71 mV | midway between the comparator cases that decide each way |
+| DECISION_TIME, DECISION_SLOPE | 1.607 ns, 0.0534 ns | LATCH to DONE over the comparator cases |
+| CLOCK_TO_OUTPUT, VALID_DELAY | 0.297 ns, 0.187 ns | the synthesised sequencer, one read |
+| QUIESCENT_CURRENT | 119.5 uA | bias_gen and four clamps, less the column currents |
+| SEQUENCER_CURRENT | 71.9 uA | typed in from the idd bench's sequencer share (CI run on 2d3e130) |
+
+The bench then reads one cell of each level in the model and in a short transistor read of the whole path, with the drawn cells extracted, and compares them:
+
+| Level | Model access (ns) | Transistor access (ns) | Model LATCH to VALID (ns) | Transistor LATCH to VALID (ns) | A - B next to the level, model / transistors (mV) |
+|---|---|---|---|---|---|
+| 10kOhm | 21.96 | 22.18 | 1.97 | 2.10 | comparator 1: 41.7 / 45.0 |
+| 20kOhm | 21.97 | 22.24 | 1.97 | 2.16 | comparator 1: -43.0 / -44.4; comparator 2: 37.5 / 37.1 |
+| 40kOhm | 21.98 | 22.21 | 1.99 | 2.14 | comparator 2: -36.2 / -34.6; comparator 3: 29.7 / 30.3 |
+| 80kOhm | 21.98 | 22.24 | 1.98 | 2.16 | comparator 3: -27.9 / -25.0 |
+
+| Row | Figure | Limit | Source |
+|---|---|---|---|
+| model_agreement, worst level's access time error | 1.21 % | at most 15 % | model against extracted cells, CI run on e613a06 |
+| model_latch_valid, worst level's LATCH to VALID error | 0.190 ns | at most 0.3 ns | model against extracted cells, CI run on e613a06 |
+| model_difference, worst A - B error next to a level | 11.6 % | at most 20 % | model against extracted cells, CI run on e613a06 |
+| model_codes, each level at -10, 0 and +10 % | 12 of 12 | 12 | model, CI run on e613a06 |
+| model_margin, least \|A - B\| at those reads | 18.7 mV | at least 10 mV | model, CI run on e613a06 |
+
+The model's supply current is 307.3 uA reading 10 kOhm every 30 ns. It leaves out the comparators and the word-line drivers, which draw about 86 uA and a few uA in the transistor read, so it is a figure for orientation only, and the supply_current row is judged on transistors.
+
+## Code error rate
+
+`make error-rate` reads 20000 cells of each level in the model for each cell spread, with the cells log-normal about their level and the three threshold offsets drawn from the offset runs (sigma 0.161, 0.251 and 0.247 uA at 3.75, 7.5 and 15 uA). The copy of the reference document on conductive metal oxide arrays keeps no figures of its cell distributions, so the spread is swept from 2 to 10 %. These are model figures from `make error-rate` on d289c74, whose own block runs at tt gave the parameters above. No threshold lies above the 80 kOhm level, so it reads wrongly only when a cell falls below 53 kOhm, which the widest spread here never drew.
+
+| Cell spread (sigma of ln R) | 10 kOhm | 20 kOhm | 40 kOhm | 80 kOhm |
+|---|---|---|---|---|
+| 2 % | 0.000 % | 0.000 % | 0.000 % | 0.000 % |
+| 4 % | 0.000 % | 0.000 % | 0.000 % | 0.000 % |
+| 6 % | 0.000 % | 0.000 % | 0.015 % | 0.000 % |
+| 8 % | 0.035 % | 0.085 % | 0.265 % | 0.000 % |
+| 10 % | 0.360 % | 0.400 % | 0.880 % | 0.000 % |
+
+## Sequencer
+
+rtl/read_sequencer.sv is synthesised by Yosys to the kit's standard cells for the transistor benches, checked in Icarus around the model, and taken through the kit's stock OpenROAD flow (flow/run_flow.py, `make flow`) with CORNERS = slow fast, a 5 % derate and 0.1 ns of hold margin. The flow times the routed design with one Liberty corner loaded at a time (slow 1.08 V 125 C, fast 1.32 V -40 C).
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| Failed checks of the sequencer bench | 0 | 0 | Icarus, CI run on e613a06 |
+| Outputs unknown after reset | 0 | 0 | Icarus, CI run on e613a06 |
+| Routing violations | 0 | 0 | flow, CI run on e613a06 |
+| Worst setup slack | 0.042 ns (slow), 0.538 ns (fast) | at least 0 | flow, CI run on e613a06 |
+| Worst hold slack | 0.403 ns (slow), 0.140 ns (fast) | at least 0 | flow, CI run on e613a06 |
+| Standard cells | 85, fill cells aside | | flow, CI run on e613a06 |
+| Core area | 3919 um2 | | flow, CI run on e613a06 |
+
+The sequencer bench checks the schedule of WLEN, PRECHARGE, HOLD and LATCH in cycles, the decode of all eight thermometer codes with the bubbles, VALID against LATCH and the three DONE flags, a host that polls VALID on every edge, SE during a read and during the reset wait, reset in the middle of a read, and back-to-back reads over all levels.
+
+The flow's constraints (flow/constraint.sdc) take SE 0.3 ns after the CLK edge, T and DONE 2 to 4 ns after the edge that raises LATCH, and the host's register on D and VALID at the second edge after LATCH, the edge that the 25 ns access time serves. WLEN, PRECHARGE, HOLD and LATCH must switch within 1 ns of their edge. The setup slack of 0.042 ns is that budget's, on PRECHARGE, WLEN and HOLD at the slow corner.
+
+## Plots
+
+![One read at tt](read_tt.png)
+
+![Access time over the corners](access_corners.png)
+
+![Offset at 3.75 uA over 30 samples](offset_histogram.png)
+
+![Code error rate against the cell spread](error_rate.png)
+
+![The drawn cells](core_layout.png)
+
+`make plots` (scripts/datasheet_plots.py) draws the first four from a signoff run of signoff/nukta_sense.toml and from `make error-rate`; the ones above come from the CI run on e613a06 (read 1 of the read bench, 40 kOhm, the first read after reset) and from `make error-rate` on d289c74. `make doc/core_layout.png` draws the last from the drawn GDS.
