@@ -4,6 +4,8 @@ import sys
 
 import numpy as np
 
+from read_measure import expected_code
+
 LEVELS = (10e3, 20e3, 40e3, 80e3)
 SPREADS = (0.02, 0.04, 0.06, 0.08, 0.10)
 READS = 20000
@@ -13,13 +15,6 @@ SEED = 20261220
 # and the offset bench of the CI run on 2d3e130 for 3.75 uA. Their means are left out,
 # because the model's comparators carry their own systematic offset from the block runs.
 OFFSET_SIGMAS = (0.247e-6, 0.251e-6, 0.161e-6)
-THRESHOLDS = (15e-6, 7.5e-6, 3.75e-6)
-VREF = 0.2
-
-
-def expected_code(resistance):
-    current = VREF / resistance
-    return sum(current < threshold for threshold in THRESHOLDS)
 
 
 def draw_cases(level, spread, reads, generator):
@@ -44,14 +39,14 @@ def error_rate(reads, level):
     return sum(read["code"] != wanted for read in reads) / len(reads)
 
 
-def run(folder, parameters, model_reads):
+def run(folder, binary, model_reads):
     generator = np.random.default_rng(SEED)
     rows = []
     for level in LEVELS:
         for spread in SPREADS:
             cases = draw_cases(level, spread, READS, generator)
             print(f"error rate: {level / 1e3:.0f} kOhm at {spread:.0%} sigma, {READS} reads", file=sys.stderr, flush=True)
-            reads = model_reads(folder, parameters, cases, f"error_rate_{level / 1e3:.0f}k_{spread * 100:.0f}")
+            reads = model_reads(folder, binary, cases, f"error_rate_{level / 1e3:.0f}k_{spread * 100:.0f}")
             rows.append((level, spread, error_rate(reads, level)))
     with open(folder / "error_rate.csv", "w") as table:
         table.write("# Code error rate of the model (model/error_rate.py)\nlevel_ohm,sigma,error_rate\n")

@@ -27,6 +27,9 @@ MIRROR_CELLS = (80e3, 53.3e3, 40e3, 26.7e3, 20e3, 13.3e3, 10e3)
 # Comparator cases: A against B as a share of B's current, alternating so that T flips.
 # Cases of 1.5 % fell within the drawn comparator's own offset, so the smallest step is 4 %.
 COMPARATOR_STEPS = (0.2, -0.2, 0.1, -0.1, 0.04, -0.04)
+COMPARATOR_FIRST, COMPARATOR_PERIOD = 20e-9, 30e-9
+COMPARATOR_VECTORS = ("v(latch)", "v(hold)", "v(done)", "v(t)", "v(integrate_a)", "v(integrate_b)")
+MIRROR_VECTORS = ("v(precharge)", "i(vmeasure0)", "i(vcopy0_1)", "i(vcopy0_2)", "i(vcopy0_3)")
 CAPACITOR_ARRAYS = ("integrating_capacitors_15u", "integrating_capacitors_7u5", "integrating_capacitors_3u75")
 # Comparators whose threshold is next to each level, where A - B is compared
 NEIGHBOURS = {10e3: (1,), 20e3: (1, 2), 40e3: (2, 3), 80e3: (3,)}
@@ -104,6 +107,20 @@ xbias vdd 0 ibias vbp vbn vmir bias_gen
 """
 
 
+def column_lines(k, cell, wordline, outputs):
+    """One column as in read_core: clamp, current probe, mirror and the bench's column."""
+    return [f"xclamp{k} vdd 0 vref bl{k} clamp_drain{k} vbp vbn enable bitline_clamp",
+            f"vmeasure{k} drain{k} clamp_drain{k} 0",
+            f"xmirror{k} vdd 0 drain{k} vmir precharge {' '.join(outputs)} column_mirror",
+            f"xcolumn{k} bl{k} 0 {wordline} reference_column r={cell:.6g}"]
+
+
+def control_lines(name, vectors, analysis):
+    """One transient that writes the saved vectors to NAME.txt."""
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            "save " + " ".join(vectors), analysis, f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
+
+
 # Clamp level and cell current
 
 def clamp_deck(name, resistances, files, supply):
@@ -112,15 +129,9 @@ def clamp_deck(name, resistances, files, supply):
              "venable enable 0 {supply_volts}", "vprecharge precharge 0 0", "vlevel level 0 0.2"]
     vectors = ["i(vsupply)"]
     for k, resistance in enumerate(resistances):
-        lines += [f"xclamp{k} vdd 0 vref bl{k} clamp_drain{k} vbp vbn enable bitline_clamp",
-                  f"vmeasure{k} drain{k} clamp_drain{k} 0",
-                  f"xmirror{k} vdd 0 drain{k} vmir precharge out{k} out{k} out{k} column_mirror",
-                  f"vcopy{k} out{k} level 0",
-                  f"xcolumn{k} bl{k} 0 vdd reference_column r={resistance:.6g}"]
+        lines += column_lines(k, resistance, "vdd", [f"out{k}"] * 3) + [f"vcopy{k} out{k} level 0"]
         vectors += [f"v(bl{k})", f"i(vmeasure{k})", f"i(vcopy{k})"]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(vectors), "tran 1n 400n",
-              f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
+    lines += control_lines(name, vectors, "tran 1n 400n")
     return "\n".join(lines) + "\n"
 
 
@@ -158,23 +169,15 @@ def mirror_deck(name, resistance, files, supply):
              f"vprecharge precharge_source 0 pulse(0 {{supply_volts}} {start - 50e-12:.4g} 100p 100p 4.9n 1)",
              "rprecharge precharge_source precharge 50"]
     for k, cell in enumerate((resistance,) + REFERENCES):
-        lines += [f"xclamp{k} vdd 0 vref bl{k} clamp_drain{k} vbp vbn enable bitline_clamp",
-                  f"vmeasure{k} drain{k} clamp_drain{k} 0",
-                  f"xmirror{k} vdd 0 drain{k} vmir precharge out{k}_1 out{k}_2 out{k}_3 column_mirror",
-                  f"xcolumn{k} bl{k} 0 wordline reference_column r={cell:.6g}"]
-        for copy in (1, 2, 3):
-            lines.append(f"vcopy{k}_{copy} out{k}_{copy} level 0")
-    vectors = ["v(precharge)", "i(vmeasure0)"] + [f"i(vcopy0_{copy})" for copy in (1, 2, 3)]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(vectors), f"tran 10p {stop:.4g} 0 100p",
-              f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
+        outputs = [f"out{k}_{copy}" for copy in (1, 2, 3)]
+        lines += column_lines(k, cell, "wordline", outputs) + [f"vcopy{k}_{copy} out{k}_{copy} level 0" for copy in (1, 2, 3)]
+    lines += control_lines(name, MIRROR_VECTORS, f"tran 10p {stop:.4g} 0 100p")
     return "\n".join(lines) + "\n"
 
 
 def mirror_figures(folder, name, supply):
     """Cell current, gain, copy current at PRECHARGE falling and settling time constant."""
-    vectors = ["v(precharge)", "i(vmeasure0)"] + [f"i(vcopy0_{copy})" for copy in (1, 2, 3)]
-    waves = model_fit.read_wrdata(folder / f"{name}.txt", vectors)
+    waves = model_fit.read_wrdata(folder / f"{name}.txt", MIRROR_VECTORS)
     time = waves["time"]
     copy = np.mean([np.abs(waves[f"i(vcopy0_{k})"]) for k in (1, 2, 3)], axis=0)
     release = model_fit.crossing(time, waves["v(precharge)"], supply / 2, False, 20e-9, time[-1])
@@ -193,12 +196,11 @@ def mirror_figures(folder, name, supply):
 # Comparator decision and node capacitance
 
 def comparator_deck(name, array, reference, files, supply):
-    first, period = 20e-9, 30e-9
     cases = len(COMPARATOR_STEPS)
-    stop = first + (cases + 1) * period
+    stop = COMPARATOR_FIRST + (cases + 1) * COMPARATOR_PERIOD
 
     def at(k, offset):
-        return first + k * period + offset
+        return COMPARATOR_FIRST + k * COMPARATOR_PERIOD + offset
 
     latch = ["0 {supply_volts}"]
     hold = ["0 {supply_volts}"]
@@ -216,8 +218,7 @@ def comparator_deck(name, array, reference, files, supply):
     loads = []
     for node in ("a", "b", "spare1", "spare2"):
         outputs = ["0", "0", "0"]
-        outputs[{"integrating_capacitors_15u": 0, "integrating_capacitors_7u5": 1,
-                 "integrating_capacitors_3u75": 2}[array]] = node
+        outputs[CAPACITOR_ARRAYS.index(array)] = node
         loads.append(f"xload_{node} vdd 0 vdd vdd 0 {' '.join(outputs)} column_mirror")
     lines = [deck_head(f"Comparator decision and node capacitance, {name}", files, supply),
              "xdecap vdd 0 supply_decap",
@@ -230,22 +231,18 @@ def comparator_deck(name, array, reference, files, supply):
              "integrate_spare2 shift current_comparator",
              f"xcapacitors 0 shift integrate_a integrate_b integrate_spare1 integrate_spare2 {array}",
              "* sequencer input loads", "ct t 0 8f", "cdone done 0 2.5f"]
-    vectors = ["v(latch)", "v(hold)", "v(done)", "v(t)", "v(integrate_a)", "v(integrate_b)"]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(vectors), f"tran 10p {stop:.5g} 0 100p",
-              f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
+    lines += control_lines(name, COMPARATOR_VECTORS, f"tran 10p {stop:.5g} 0 100p")
     return "\n".join(lines) + "\n"
 
 
 def comparator_figures(folder, name, reference, supply):
-    vectors = ["v(latch)", "v(hold)", "v(done)", "v(t)", "v(integrate_a)", "v(integrate_b)"]
-    waves = model_fit.read_wrdata(folder / f"{name}.txt", vectors)
+    waves = model_fit.read_wrdata(folder / f"{name}.txt", COMPARATOR_VECTORS)
     time = waves["time"]
     half = supply / 2
-    first, period = 20e-9, 30e-9
+    period = COMPARATOR_PERIOD
     currents, node_a, differences, delays, windows, resets, decisions = [], [], [], [], [], [], []
     for k, step in enumerate(COMPARATOR_STEPS):
-        start = first + k * period
+        start = COMPARATOR_FIRST + k * period
         hold_fall = model_fit.crossing(time, waves["v(hold)"], half, False, start, start + period)
         latch_rise = model_fit.crossing(time, waves["v(latch)"], half, True, start + 1e-9, start + period)
         if hold_fall is None or latch_rise is None:
@@ -379,14 +376,13 @@ def transistor_reads(folder):
 
 # Model in Icarus
 
-def model_reads(folder, parameters, cases, name):
+def compile_model(folder, parameters):
+    """The model and its bench, compiled with one parameter set."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on the path")
     (folder / "model_parameters.svh").write_text(
         model_fit.parameter_file(parameters, "Model parameters from the block simulations (written by model/model_bench.py)"))
-    case_path = folder / f"{name}_cases.txt"
-    case_path.write_text("".join(f"{r:.6e} {o1:.6e} {o2:.6e} {o3:.6e}\n" for r, o1, o2, o3 in cases))
     binary = folder / "model.vvp"
     compile_command = ["iverilog", "-g2012", "-DMODEL_PARAMETER_FILE", "-I", str(folder), "-o", str(binary),
                        str(ROOT / "rtl/read_sequencer.sv"), str(ROOT / "model/read_path_model.sv"),
@@ -394,6 +390,13 @@ def model_reads(folder, parameters, cases, name):
     result = subprocess.run(compile_command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed: {result.stdout}{result.stderr}")
+    return binary
+
+
+def model_reads(folder, binary, cases, name):
+    """One model read per case of (resistance, offset 1, offset 2, offset 3)."""
+    case_path = folder / f"{name}_cases.txt"
+    case_path.write_text("".join(f"{r:.6e} {o1:.6e} {o2:.6e} {o3:.6e}\n" for r, o1, o2, o3 in cases))
     result = subprocess.run(["vvp", "-n", str(binary), f"+cases={case_path}"], capture_output=True, text=True,
                             cwd=folder, timeout=3600)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
@@ -523,11 +526,6 @@ def spec_level_cases():
     return [(level * share, 0.0, 0.0, 0.0) for level in LEVELS for share in (0.9, 1.0, 1.1)]
 
 
-def expected_code(resistance):
-    current = VREF / resistance
-    return sum(current < threshold for threshold in THRESHOLDS)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--error-rate", action="store_true",
@@ -548,7 +546,7 @@ def main():
         if arguments.error_rate:
             import error_rate
             parameters = block_parameters(folder, files, supply, environment)
-            return error_rate.run(folder, parameters, model_reads)
+            return error_rate.run(folder, compile_model(folder, parameters), model_reads)
 
         # transistor read alongside the block runs
         progress("simulate transistor_read, one read per level, alongside the block runs")
@@ -563,7 +561,7 @@ def main():
 
         # model reads
         level_cases = [(level, 0.0, 0.0, 0.0) for level in LEVELS]
-        model = model_reads(folder, parameters, level_cases + spec_level_cases(), "model_reads")
+        model = model_reads(folder, compile_model(folder, parameters), level_cases + spec_level_cases(), "model_reads")
         levels, spec_levels = model[:len(LEVELS)], model[len(LEVELS):]
 
         progress("wait for the transistor read")
@@ -585,7 +583,7 @@ def main():
         for k in (1, 2, 3):
             print(f"model_ab{k}_mv_{tag} = {m[f'ab{k}_mv']:.3f}")
             print(f"transistor_ab{k}_mv_{tag} = {t[f'ab{k}_mv']:.3f}")
-    correct = sum(read["code"] == expected_code(read["resistance"]) for read in spec_levels)
+    correct = sum(read["code"] == read_measure.expected_code(read["resistance"]) for read in spec_levels)
     margin = min(min(abs(read[f"ab{k}_mv"]) for k in (1, 2, 3)) for read in spec_levels if read["code"] is not None) \
         if all(read["code"] is not None for read in spec_levels) else None
     print(f"access_error_pct = {access_error:.3f}")

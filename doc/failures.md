@@ -176,7 +176,7 @@ The offset searches do not carry the sequencer: they drive the read core's contr
 
 ## Model bench
 
-Runs of `signoff sim signoff/nukta_sense.toml model --corner tt`, with the drawn cells extracted.
+Runs of `signoff sim signoff/nukta_sense.toml model --corner tt` on the working tree before e613a06, and of model/model_tb.sv alone in Icarus, with the drawn cells extracted.
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -186,3 +186,7 @@ Runs of `signoff sim signoff/nukta_sense.toml model --corner tt`, with the drawn
 | The comparator run at 3.75 uA decided A 1.5 % below B as above it. | Cases of +/-1.5 % lie within the comparator's own offset. | The cases step by 20, 10 and 4 % either side, and the offset is taken midway between the cases that decide each way. |
 | The model's LATCH to VALID was 0.38 ns short of the transistors' (1.78 against 2.16 ns). | The RTL has no delay, while the synthesised flip-flops take 0.29 ns from CLK to LATCH and the AND of the DONE flags 0.19 ns. | A run of the synthesised sequencer gives both delays, which the model puts on its outputs. The error is 0.19 ns. |
 | The sequencer run took 150 s of CPU for 140 ns. | `tran 10p` limited every step to 10 ps. | `tran 20p 140n 0 100p`, as the read bench: 33 s. |
+| The model bench in Icarus never finished its first read. | It waited on an expression of $realtime, which no event ever wakes. | Each read waits a fixed delay of one period. |
+| Model reads started one edge late, 19.0 ns from SE to VALID. | The bench clock rose first at 5 ns, not at 2.5 ns as in the transistor benches. | The clock rises at 2.5 ns, then toggles every half period. |
+| The model printed each read's A - B from the read before. | The bench sampled the nodes in the same time step as the model's LATCH block wrote them. | The bench samples them 1 ps after LATCH rises. |
+| A comparator's decision delay could take the difference of the read before. | The decisions and the integration ran in separate blocks on the same LATCH edge, in an undefined order. | One block integrates, then forks the three decisions with their differences (d289c74). |
