@@ -48,10 +48,27 @@ thresholds: all
 offset-corners: all
 	signoff sim benches/offset_runs.toml offset --out build/offset_corners
 
+# Offset at 3.75 uA after 9 kOhm, 12 samples at tt with the kit's mismatch on one block at a time
+.PHONY: offset-breakdown
+BREAKDOWN_RUNS ?= build/breakdown/runs
+offset-breakdown: all
+	python3 scripts/offset_breakdown.py --runs $(BREAKDOWN_RUNS)
+
+# Signal share of the read at 3.75 uA at every corner, outside CI
+.PHONY: signal-share
+signal-share: all
+	signoff sim benches/signal_runs.toml signal --out build/signal_share
+
 # Each block's bench once at the crossed corners, outside CI
 .PHONY: crossed
 crossed: all
 	signoff sim benches/crossed/crossed_corners.toml comparator mirror loop noise --out build/crossed
+
+# Passive mirror against a buffered gate line at three corners, and with a stiff pre-bias at sf_hot
+.PHONY: mirror-drive-study
+mirror-drive-study: all
+	signoff sim benches/studies/mirror_drive.toml drive --at tail_width=4u,8u,16u --out build/mirror_drive
+	signoff sim benches/studies/mirror_drive.toml drive --corner sf_hot --at vmir_resistance=1 --out build/mirror_drive_stiff
 
 # Model bench at tt: block runs, the model in Icarus and a short transistor read
 .PHONY: model

@@ -15,6 +15,7 @@ cvalid valid 0 5f
 
 .control
 set latch_node = xdut.latch
+set hold_node = xdut.hold
 set thermometer_nodes = ( xdut.t1 xdut.t2 xdut.t3 )
 set integrating_nodes = ( xdut.xcore.integrate_a1 xdut.xcore.integrate_b1 xdut.xcore.integrate_a2 xdut.xcore.integrate_b2 xdut.xcore.integrate_a3 xdut.xcore.integrate_b3 )
 .endc

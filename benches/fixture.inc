@@ -8,8 +8,9 @@
 .option klu
 
 * Timing
-* The first read is requested at the earliest edge that RESET_WAIT allows (the 22nd after
-* reset release at 7.85 ns, 117.5 ns), so SE crosses half supply 0.3 ns after the edge before it.
+* The first read starts at the earliest edge that RESET_WAIT allows, the falling edge at 115 ns
+* after the 21st rising edge after reset release at 7.85 ns. SE crosses half supply 0.3 ns after
+* the rising edge before it.
 .param tclk=5n tfirst=112.8n edge=100p
 .csparam tstop={tfirst + reads*tread}
 

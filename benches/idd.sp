@@ -5,11 +5,10 @@
 vsupply supply 0 {vdd}
 
 * Row 1 holds the 10 kOhm cell and is read every 50 ns
-* The clamps' start-up after reset kicks VBN by +60 mV and VBP by -50 mV, and
-* they settle with a time constant near 160 ns, moving every bleed and refill.
-* The average is therefore taken over reads 11 to 14, from 500 ns after the
-* first read, when both are within 2 mV; reads 2 to 4 are printed beside it.
-.param r1=10k reads=14 settle_reads=10 tread=50n
+* The row holds from the first read after the reset wait, while the biases still settle
+* from reset. Both the average over reads 2 to 4 and that over reads 11 to 14 are printed as
+* idd_ua, so each is judged, and under names of their own, with read 1 alone beside them.
+.param r1=10k reads=14 tread=50n
 .include single_row.inc
 .include fixture.inc
 .include dut_read_path.inc
@@ -28,34 +27,47 @@ ctwin_d0 twin_d0 0 5f
 ctwin_d1 twin_d1 0 5f
 ctwin_valid twin_valid 0 5f
 
-.csparam from_time={tfirst + settle_reads*tread} to_time={tfirst + reads*tread}
-.csparam early_from={tfirst + tread} early_to={tfirst + 4*tread}
+.csparam first_from={tfirst} early_from={tfirst + tread} early_to={tfirst + 4*tread}
+.csparam late_from={tfirst + (reads - 4)*tread} last_from={tfirst + (reads - 1)*tread} to_time={tfirst + reads*tread}
 .control
 set num_threads=1
 save v(supply) v(vdd) i(vtwin) v(xdut.xcore.vbn) v(xdut.xcore.vbp)
 echo "idd: transient of 14 reads of 10 kOhm"
 tran 20p $&tstop 0 100p
+
 * A transient that stopped early gives no figure
 let reached = time[length(time) - 1]
 if reached < to_time - 1p
   echo "idd: the transient stopped at $&reached s, before $&to_time s"
 else
+  * Supply and sequencer current over read 1, reads 2 to 4 and reads 11 to 14
   let supply_current = (v(supply) - v(vdd)) / 5
-  meas tran idd_average avg supply_current from=$&from_time to=$&to_time
-  meas tran sequencer_average avg i(vtwin) from=$&from_time to=$&to_time
+  meas tran first_average avg supply_current from=$&first_from to=$&early_from
   meas tran early_average avg supply_current from=$&early_from to=$&early_to
-  meas tran vbn_start find v(xdut.xcore.vbn) at=$&from_time
-  meas tran vbn_end find v(xdut.xcore.vbn) at=$&to_time
-  meas tran vbp_start find v(xdut.xcore.vbp) at=$&from_time
-  meas tran vbp_end find v(xdut.xcore.vbp) at=$&to_time
-  let idd_ua = idd_average * 1e6
-  let sequencer_ua = -sequencer_average * 1e6
+  meas tran late_average avg supply_current from=$&late_from to=$&to_time
+  meas tran early_sequencer avg i(vtwin) from=$&early_from to=$&early_to
+  meas tran late_sequencer avg i(vtwin) from=$&late_from to=$&to_time
+
+  * Bias drift from the first read's SE to the last read's SE
+  meas tran vbn_first find v(xdut.xcore.vbn) at=$&first_from
+  meas tran vbn_last find v(xdut.xcore.vbn) at=$&last_from
+  meas tran vbp_first find v(xdut.xcore.vbp) at=$&first_from
+  meas tran vbp_last find v(xdut.xcore.vbp) at=$&last_from
+
+  let first_read_idd_ua = first_average * 1e6
   let early_idd_ua = early_average * 1e6
-  let vbn_drift_mv = (vbn_end - vbn_start) * 1e3
-  let vbp_drift_mv = (vbp_end - vbp_start) * 1e3
-  echo "idd_ua = $&idd_ua"
-  echo "sequencer_ua = $&sequencer_ua"
+  let late_idd_ua = late_average * 1e6
+  let early_sequencer_ua = -early_sequencer * 1e6
+  let late_sequencer_ua = -late_sequencer * 1e6
+  let vbn_drift_mv = (vbn_last - vbn_first) * 1e3
+  let vbp_drift_mv = (vbp_last - vbp_first) * 1e3
+  echo "idd_ua = $&early_idd_ua"
+  echo "idd_ua = $&late_idd_ua"
   echo "early_idd_ua = $&early_idd_ua"
+  echo "late_idd_ua = $&late_idd_ua"
+  echo "first_read_idd_ua = $&first_read_idd_ua"
+  echo "early_sequencer_ua = $&early_sequencer_ua"
+  echo "late_sequencer_ua = $&late_sequencer_ua"
   echo "vbn_drift_mv = $&vbn_drift_mv"
   echo "vbp_drift_mv = $&vbp_drift_mv"
 end

@@ -1,14 +1,21 @@
-* offset bench: trip point of comparator 3 (3.75 uA) referred to the cell current
+* offset bench: trip point of comparator 3 (3.75 uA) after a 9 kOhm and after an 88 kOhm read
 .include ../build/spice/read_core.spice
 .include array.spice
 vsupply supply 0 {vdd}
-.param r1=53.3k reads=12 tread=30n
-.include single_row.inc
+
+* Search
+* At most eight reads in each search; searches=1 keeps only the search after 9 kOhm.
+* gain_prior steers the search until its reads give G, in mV/uA: 34 at 3.75 uA at tt, and
+* inversely with the threshold, as the node capacitance grows with it.
+.param r1=53.3k searches=2 search_reads=8 gain_prior=34 tread=30n
+.param reads={2 + 2*searches*search_reads}
+.include search_rows.inc
 .include fixture.inc
 * The read core without the sequencer, whose controls come from sources at the sequencer's times
 .include dut_read_core.inc
 
-.csparam start_r={r1} search_reads={reads} read_period={tread} first_read={tfirst} half_supply={vdd/2}
+.csparam start_r={r1} search_reads={search_reads} searches={searches} gain_prior={gain_prior}
+.csparam read_period={tread} first_read={tfirst} half_supply={vdd/2}
 .control
 set cell_node = xcolumn.xcell1.source
 set resistor_name = r.xcolumn.xcell1.rcell

@@ -11,8 +11,8 @@ VREF = 0.2
 ROWS = 16
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-# The decks write the integrating nodes chosen in benches/probes.inc as a1 to b3.
-SIGNALS = ("vdd", "se", "latch", "valid", "d0", "d1", "bl",
+# The decks write the integrating nodes named by the device under test as a1 to b3.
+SIGNALS = ("vdd", "se", "latch", "hold", "valid", "d0", "d1", "bl",
            "a1", "b1", "a2", "b2", "a3", "b3")
 TIMING = ("tfirst", "tread", "reads")
 
@@ -90,6 +90,8 @@ def load_waveforms(path):
     names = [re.sub(r"^v\((?:xdut\.)?(.*)\)$", r"\1", name.lower()) for name in header]
     if not names or names[0] != "time" or data.shape[1] != len(names) or data.shape[0] < 2:
         raise MeasureError(f"{path} is not a wrdata table with a time column")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds values that are not finite numbers")
     waves = {name: data[:, k] for k, name in enumerate(names)}
     missing = [name for name in SIGNALS if name not in waves]
     if missing:
@@ -120,8 +122,15 @@ def logic_crossings(waves, name, rising):
     return crossings(waves["time"], waves[name] - 0.5 * waves["vdd"], 0.0, rising)
 
 
+def largest_excursion(time, value, level, begin, end):
+    """Largest |value - level| from begin to end, both ends interpolated."""
+    inside = value[(time > begin) & (time < end)]
+    ends = np.array([value_at(time, value, begin), value_at(time, value, end)])
+    return float(np.max(np.abs(np.concatenate([inside, ends]) - level)))
+
+
 def measure_reads(waves, resistances):
-    """Code, access time, A - B and bitline error of every read."""
+    """Code, access time, A - B, bitline error and bitline window of every read."""
     time = waves["time"]
     # SE keeps pulsing, so the rise that would start the next read can fall on the last point.
     starts = logic_crossings(waves, "se", True)
@@ -130,6 +139,7 @@ def measure_reads(waves, resistances):
         raise MeasureError(f"{len(starts)} SE rises for {len(resistances)} planned reads")
     ends = list(starts[1:]) + [time[-1]]
     latch_rises = logic_crossings(waves, "latch", True)
+    hold_falls = logic_crossings(waves, "hold", False)
     valid_rises = logic_crossings(waves, "valid", True)
     reads = []
     for number, (start, end, resistance) in enumerate(zip(starts, ends, resistances), 1):
@@ -146,6 +156,14 @@ def measure_reads(waves, resistances):
             difference = value_at(time, waves[f"a{k}"] - waves[f"b{k}"], latch)
             result[f"ab{k}_mv"] = difference * 1e3
         result["bitline_error_mv"] = abs(value_at(time, waves["bl"], latch) - VREF) * 1e3
+
+        # Integration window, from HOLD falling to LATCH rising, with HOLD still low at LATCH
+        hold = [t for t in hold_falls if start < t < latch]
+        hold_low = value_at(time, waves["hold"], latch) < 0.5 * value_at(time, waves["vdd"], latch)
+        if hold and hold_low:
+            result["window_ns"] = (latch - hold[-1]) * 1e9
+            result["bitline_window_mv"] = largest_excursion(time, waves["bl"], VREF, hold[-1], latch) * 1e3
+
         valid = [t for t in valid_rises if latch < t < end]
         if valid:
             instant = valid[0]
@@ -164,6 +182,9 @@ def summary(reads):
     errors = [read["bitline_error_mv"] for read in reads if "bitline_error_mv" in read]
     if len(errors) == len(reads):
         figures["bitline_error_mv"] = max(errors)
+    windows = [read["bitline_window_mv"] for read in reads if "bitline_window_mv" in read]
+    if len(windows) == len(reads):
+        figures["bitline_window_mv"] = max(windows)
     if all(read["access_ns"] is not None for read in reads):
         figures["access_ns"] = max(read["access_ns"] for read in reads)
         figures["latch_valid_ns"] = max(read["latch_valid_ns"] for read in reads)
@@ -182,11 +203,15 @@ def report(reads, figures, out=sys.stdout):
         for k in (1, 2, 3):
             if f"ab{k}_mv" in read:
                 print(f"{tag}_ab{k}_mv = {read[f'ab{k}_mv']:.3f}", file=out)
+        if "bitline_window_mv" in read:
+            print(f"{tag}_bitline_window_mv = {read['bitline_window_mv']:.3f}", file=out)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}", file=out)
     missing = [name for name in ("bitline_error_mv", "access_ns", "latch_valid_ns") if name not in figures]
     for name in missing:
         print(f"# {name} not measured: a read gave no LATCH or VALID edge", file=out)
+    if "bitline_window_mv" not in figures:
+        print("# bitline_window_mv not measured: a read gave no HOLD fall before its LATCH rise", file=out)
 
 
 def main(argv):

@@ -4,8 +4,12 @@ Design review
 The plan of the read path was reviewed before design work by readers who had no part in it and
 worked concrete cases by hand. A second reading of the revised plan added cases S1 to S3, and a
 review of the first circuit at typical, by reading its netlists and waveforms at all five corners,
-added R11 to R16. This table keeps each finding with the case that fails, its severity, the fix
-carried into the design, and the bench or run in this project that covers it.
+added R11 to R16. A review of the drawn core, by reading its netlists, its extracted comparator and
+the waveforms of a CI run with short runs of the read core, added R17 to R24, and a review of the
+revised plan (revision 4) added R25 to R29. This table keeps each finding with the case that
+fails, its severity, the fix carried into the design, and the bench or run in this project that
+covers it. Where the fix is planned for a later step of the plan of work in the architecture
+(revision 4), the row says that it is not yet built.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +40,7 @@ carried into the design, and the bench or run in this project that covers it.
        the next read owes charge.
      - serious
      - Each reference clamp drains into its own mirror diode, never into a comparator node.
-     - read bench, 80, 10 and 80 kOhm reads back to back (slots 5 to 7)
+     - read bench, 80, 10 and 80 kOhm reads back to back (slots 9 to 11)
    * - R4
      - Clamp gates pulled to VSS between reads need tens of nanoseconds to restart, so BL is near
        0 V at LATCH.
@@ -147,6 +151,111 @@ carried into the design, and the bench or run in this project that covers it.
      - A secant step on A - B at LATCH, outward steps, then bisection to a bracket of at most
        0.02 uA, printed as bracket_ua.
      - offset bench, and the search's test on a stand-in with a known trip point
+   * - R17
+     - The mirrors settled with a time constant near 13 ns against 5 ns from release to HOLD, so
+       the integrating nodes saw 0.435 of the settled signal and the read's gain G was 20.7 mV/uA
+       at tt against 47.6 mV/uA with ideal currents.
+     - blocking
+     - SE is registered on the falling CLK edge, where WLEN and PRECHARGE rise, and PRECHARGE
+       falls at the next falling edge, so the mirrors are released 7.2 ns after SE and settle for
+       7.5 ns before HOLD falls. Releasing them at the rising edge between (4.7 ns) needs a
+       control made of two flip-flops and a gate, which misses the sequencer's 1 ns output
+       budget at the slow Liberty corner (doc/failures.md). An active drive of the gate lines was
+       simulated and not taken, on the supply current.
+     - signal_gain row (G at every corner, offset bench without mismatch), signal_share row of
+       column_mirror (s of a read after a pause, pending at the hot corners),
+       ``make signal-share`` (s of reads 30 ns apart), ``make mirror-drive-study``
+   * - R18
+     - With no mismatch the drawn comparator offsets the read by -0.225 uA: its integrating nodes
+       couple unequally to HOLD, DUMP and TAIL, and its bench drove HOLD low and both spares at
+       0.3 V, so it saw none of this.
+     - blocking for the mean
+     - Not yet built. A comparator drawn mirror-symmetric about its A/B axis with shields, and a
+       bench that switches HOLD and drives the spares at their read levels, are step 6 of the
+       plan of work.
+     - to come: comparator configuration with a no-mismatch trip row; offset bench without
+       mismatch
+   * - R19
+     - Each read depends on the read before: a read at the 3.75 uA threshold differs by about
+       0.55 uA between a 9 kOhm and an 88 kOhm read before it, and no bench put a near-threshold
+       read after the opposite extreme.
+     - serious
+     - Measured now, fix not yet built. The read plan puts 44 kOhm after 9 kOhm and 72 kOhm after
+       88 kOhm, and the offset bench searches the trip after each extreme and prints their
+       difference. The clamp and VMIR recovery that cures it is step 5 of the plan of work.
+     - offset_history row (every sample) and offset_history_corners row (every corner), both
+       pending; read bench
+   * - R20
+     - The offset search dropped samples whose first read disagreed with a later read, or whose
+       search found no trip within 12 reads, which biased the statistic.
+     - serious
+     - The first read after reset steers the search and its shift is printed, a decision that
+       contradicts another is bisected rather than dropped, and both searches bracket within a
+       fixed count of reads.
+     - offset bench, 30 of 30 samples; the search's tests on a stand-in with known trips
+   * - R21
+     - The bleed and refill stacks load VBN and VBP so that they settle in 120 to 160 ns against
+       a 100 ns RESET_WAIT, the first read's signal is 30 % low, and reads 2 to 4 drew 363.3 uA.
+     - serious
+     - Measured now, fix not yet built. The idd bench judges the supply current over reads 2 to
+       4 and over the last reads. Local bias units or a start-up boost are step 5 of the plan of
+       work.
+     - supply_current row over both averages (idd bench); offset bench's first-read shift
+   * - R22
+     - BL left 0.2 V by up to 36.8 mV during integration (sf_hot, after a 9 kOhm read), while the
+       row at LATCH read 18.8 mV.
+     - serious
+     - The read bench prints the largest excursion from HOLD falling to LATCH rising as a row.
+       With the word lines raised 2.5 ns earlier the clamps recover before the window: 24.4 mV
+       at sf_hot, the worst corner. The clamp's recovery from the read before is still step 5
+       of the plan of work.
+     - bitline_window row, every corner
+   * - R23
+     - The drawn comparator is 8700 um2 with about 540 fF of wiring, its node is 107 fF, it
+       decides in 3.93 ns at ss_cold, and the three draw 86 uA.
+     - serious
+     - Not yet built. A compact comparator of about 2000 um2 is step 6 of the plan of work.
+     - to come: comparator configuration, latch_to_valid, idd bench
+   * - R24
+     - No schematic had a wire, and two files named a probes file that does not exist.
+     - minor
+     - The stale references are removed. Schematics are redrawn with wires as each block
+       changes in steps 5 and 6 of the plan of work.
+     - reading the schematics that change
+   * - R25
+     - A passive mirror cannot reach s = 0.6 with less mismatch within the headroom, matched
+       sinks at the nodes cost more than they save, and LATCH cannot move later.
+     - blocking
+     - The sink route is dropped. The earlier release is built (7.2 ns after SE, see R17), and
+       the active drive of the gate lines was simulated and rejected on the supply current
+       (doc/failures.md).
+     - ``make signal-share``; ``make mirror-drive-study``
+   * - R26
+     - A 100 fF node allows input devices of about 10 um2, whose threshold mismatch with the
+       full-swing shift capacitors already exceeds a 1.1 mV comparator line.
+     - serious
+     - Not yet built. The comparator line is 1.3 mV at G of at least 35 mV/uA, with the shift
+       dropped or shrunk, in step 6 of the plan of work.
+     - to come: the comparator's mismatch run
+   * - R27
+     - Keeping the worse of two searches widens the spread, so a 2 mV comparator fails the row.
+     - serious
+     - Each sample's figure is the mean of its two searches, and their difference is the history
+       row.
+     - offset bench (offset_3u75 and offset_history rows)
+   * - R28
+     - A RESET_WAIT long enough for the biases to settle would take CI past 60 minutes.
+     - serious
+     - Not yet built. RESET_WAIT stays 20 cycles, and local bias units or a start-up boost are
+       step 5 of the plan of work.
+     - to come: read bench's first read, idd bench over reads 2 to 4
+   * - R29
+     - A layout mirrored about the A/B axis couples each input to one spare on its side, which in
+       comparator 3 gives about 0.058 uA of mean.
+     - serious
+     - Not yet built. Each spare runs on the axis or is split into mirrored halves, in step 6 of
+       the plan of work.
+     - to come: comparator bench with its spares at their read levels and the no-mismatch row
 
 Changes since the reviewed plan
 -------------------------------
@@ -192,9 +301,17 @@ These changes were made during design. No independent review of them has been he
    * - VMIR from two replica units with no capacitor (R15)
      - A third unit recovered faster but took the supply current 0.6 uA over its limit.
      - read bench's first read; idd bench
-   * - The supply current averaged over reads 11 to 14 of 14, not reads 2 to 4
-     - The clamps' start-up after reset moves VBN and VBP by about 50 mV, and they take about
-       500 ns to come within 2 mV, carrying every bleed and refill with them. Reads 2 to 4 gave
-       363.3 uA and the settled reads 350.8 uA. The comparators draw about 86 uA of it against
-       the 10 uA budgeted, mostly in their drawn wiring.
-     - idd bench, which prints both averages and the drift of VBN and VBP
+   * - The supply current judged over reads 2 to 4 and over reads 11 to 14 of 14
+     - The clamps' start-up after reset moves VBN and VBP by about 40 mV, and they take about
+       500 ns to come within 2 mV, carrying every bleed and refill with them, so a figure over
+       the settled reads alone hid the first reads (R21). The comparators draw about 86 uA
+       against the 10 uA budgeted, mostly in their drawn wiring.
+     - idd bench, which prints both averages under the row's figure, with the first read, the
+       sequencer's share and the drift of VBN and VBP
+   * - SE registered on the falling CLK edge, PRECHARGE a full cycle from there, WLEN until the
+       fifth falling edge (27.2 ns after SE)
+     - The mirrors settle 7.5 ns before HOLD instead of 5 ns (R17). Each control is one
+       flip-flop's output, because a gate of two flip-flops missed the 1 ns output budget at
+       the slow Liberty corner. The word lines stay on 25 ns a read, because ending them at
+       22.2 ns cut G to 23.9 mV/uA at tt.
+     - sequencer bench and flow; signal_gain row; ``make signal-share``; idd bench

@@ -35,10 +35,21 @@ export PLACE_DENSITY = 0.6
 # Tracks on the cells' grid
 export MAKE_TRACKS = $(DESIGN_DIR)/tracks.tcl
 
+# Output ports
+# Only the inputs get port buffers, so HOLD and LATCH drive their pins from the flip-flop or
+# its inverter: 0.17 and 0.22 ns of slack against their 1 ns budget at the slow corner, where
+# output buffers leave 0.08 and 0.14 ns. repair_design still buffers WLEN and PRECHARGE,
+# whose flip-flops alone would give edges over 0.3 ns.
+export BUFFER_PORTS_ARGS = -inputs
+
 # Clock tree
 # Liberty's fanout limit of 8 binds the clock nets too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# The clock latency counts against the analog controls' 1 ns budget, and buf_8 cuts it at
+# the slow corner from 0.39 to 0.31 ns on the falling edge and from 0.31 to 0.26 ns on the
+# rising edge, against the buf_2 and buf_4 that CTS picks by itself.
+export CTS_BUF_LIST = sg13g2_buf_8
 
 # Global routing
 # An empty FASTROUTE_TCL makes the flow apply ROUTING_LAYER_ADJUSTMENT in place of the platform's 0.05.

@@ -33,7 +33,8 @@ set_load 0.025 [get_ports LATCH]
 set_load 0.010 [get_ports {D[*] VALID}]
 
 # Sense enable
-# The host register launches SE 0.3 ns after the rising CLK edge
+# The host register launches SE 0.3 ns after the rising CLK edge, and the sequencer samples
+# it at the falling edge half a cycle later
 set_input_delay -clock CLK 0.3 [get_ports SE]
 
 # Comparator decisions
@@ -54,10 +55,15 @@ set_multicycle_path -setup 2 -from [get_ports {T[*] DONE[*]}] -to [get_ports {D[
 set_multicycle_path -hold 1 -from [get_ports {T[*] DONE[*]}] -to [get_ports {D[*] VALID}]
 
 # Analog controls
-# WLEN, PRECHARGE, HOLD and LATCH switch within 1 ns of the CLK edge, a fifth of the shortest phase
-set_output_delay -clock CLK -max 4.0 [get_ports {WLEN PRECHARGE HOLD LATCH}]
+# WLEN, PRECHARGE, HOLD and LATCH switch within 1 ns of their CLK edge, a fifth of a full-cycle
+# phase and a tenth of the 10 ns settling phase. WLEN and PRECHARGE leave falling-edge
+# flip-flops and HOLD and LATCH rising-edge ones, so each is checked at the next edge of the
+# sense that launches it, a cycle later less 4 ns.
+set_output_delay -clock CLK -max 4.0 [get_ports {HOLD LATCH}]
+set_output_delay -clock CLK -clock_fall -max 4.0 [get_ports {WLEN PRECHARGE}]
 # and any positive delay from CLK holds
-set_output_delay -clock CLK -min 0.0 [get_ports {WLEN PRECHARGE HOLD LATCH}]
+set_output_delay -clock CLK -min 0.0 [get_ports {HOLD LATCH}]
+set_output_delay -clock CLK -clock_fall -min 0.0 [get_ports {WLEN PRECHARGE}]
 # Their edges stay within 0.3 ns, three times the edges that the analog benches assume
 set_max_transition 0.3 [get_ports {WLEN PRECHARGE HOLD LATCH}]
 

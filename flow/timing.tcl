@@ -27,6 +27,11 @@ report_checks -path_delay max -group_path_count 3 -fields {slew cap} -digits 3
 report_checks -path_delay min -group_path_count 3 -fields {slew cap} -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
+# Sense enable to the falling edge
+# The port table's setup of SE to the falling CLK edge is half a period less the input
+# delay and this slack.
+report_checks -from [get_ports SE] -path_delay max -fields {slew cap} -digits 3
+
 # Figures
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4

@@ -34,7 +34,30 @@ CAPACITOR_ARRAYS = ("integrating_capacitors_15u", "integrating_capacitors_7u5", 
 # Comparators whose threshold is next to each level, where A - B is compared
 NEIGHBOURS = {10e3: (1,), 20e3: (1, 2), 40e3: (2, 3), 80e3: (3,)}
 # The sequencer's share of the supply current at tt, from the idd bench's per-block breakdown
-SEQUENCER_CURRENT = 71.9e-6
+SEQUENCER_CURRENT = 70.0e-6
+# A read raises PRECHARGE with the word lines at the falling CLK edge and drops it at the next
+# falling edge, a full cycle later.
+PRECHARGE_PULSE = 5.0e-9
+# Sequencer run: CLK edges of its first read, whose SE crosses half supply at 112.8 ns, and the
+# rising edge after the falling edge that registers the second read's SE, 30 ns later. Each
+# entry is the delay's parameter, the output, its direction, the CLK edge and whether that
+# edge rises.
+SEQUENCER_EDGES = (
+    ("WLEN_RISE_DELAY", "v(wlen)", True, 115.0e-9, False),
+    ("PRECHARGE_RISE_DELAY", "v(precharge)", True, 115.0e-9, False),
+    ("PRECHARGE_FALL_DELAY", "v(precharge)", False, 120.0e-9, False),
+    ("HOLD_FALL_DELAY", "v(hold)", False, 127.5e-9, True),
+    ("LATCH_RISE_DELAY", "v(latch)", True, 132.5e-9, True),
+    ("WLEN_FALL_DELAY", "v(wlen)", False, 140.0e-9, False),
+    ("HOLD_RISE_DELAY", "v(hold)", True, 142.5e-9, True),
+    ("LATCH_FALL_DELAY", "v(latch)", False, 147.5e-9, True),
+)
+SEQUENCER_VECTORS = ("v(clk)", "v(wlen)", "v(precharge)", "v(hold)", "v(latch)", "v(done1)", "v(valid)")
+# Controls of the transistor read, from SE rising, with the vectors that the read deck adds
+SCHEDULE_VECTORS = ("v(se)", "v(wlen)", "v(xdut.precharge)", "v(xdut.hold)", "v(xdut.latch)")
+SCHEDULE_EVENTS = (("wlen_rise", "v(wlen)", True), ("precharge_rise", "v(xdut.precharge)", True),
+                   ("precharge_fall", "v(xdut.precharge)", False), ("hold_fall", "v(xdut.hold)", False),
+                   ("latch_rise", "v(xdut.latch)", True), ("wlen_fall", "v(wlen)", False))
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
@@ -157,8 +180,9 @@ def clamp_figures(folder, name, resistances):
 def mirror_deck(name, resistance, files, supply):
     """Data column at one cell and the three reference columns, word lines on at 20 ns.
 
-    The clamps drive the mirror diodes as in a read, since an ideal current sink would pull
-    a diode's drain without limit while PRECHARGE ties its gate to VMIR.
+    PRECHARGE rises with the word lines and falls PRECHARGE_PULSE later, as in a read. The
+    clamps drive the mirror diodes as in a read, since an ideal current sink would pull a
+    diode's drain without limit while PRECHARGE ties its gate to VMIR.
     """
     start, stop = 20e-9, 80e-9
     lines = [deck_head(f"Mirror settling from the pre-bias, {name}", files, supply),
@@ -166,7 +190,8 @@ def mirror_deck(name, resistance, files, supply):
              "venable enable 0 {supply_volts}", "vlevel level 0 0.2",
              f"vwordline wordline_source 0 pwl(0 0 {start - 50e-12:.4g} 0 {start + 50e-12:.4g} {{supply_volts}})",
              "rwordline wordline_source wordline 50",
-             f"vprecharge precharge_source 0 pulse(0 {{supply_volts}} {start - 50e-12:.4g} 100p 100p 4.9n 1)",
+             f"vprecharge precharge_source 0 pulse(0 {{supply_volts}} {start - 50e-12:.4g} 100p 100p "
+             f"{PRECHARGE_PULSE - 100e-12:.4g} 1)",
              "rprecharge precharge_source precharge 50"]
     for k, cell in enumerate((resistance,) + REFERENCES):
         outputs = [f"out{k}_{copy}" for copy in (1, 2, 3)]
@@ -275,7 +300,11 @@ def comparator_figures(folder, name, reference, supply):
 # Sequencer delays
 
 def sequencer_deck(files, supply):
-    """One read of the synthesised sequencer, DONE rising 2 ns after the LATCH edge."""
+    """Two reads of the synthesised sequencer, DONE rising 2 ns after the first LATCH edge.
+
+    SE rises at 112.8 ns, 0.3 ns after a rising CLK edge as in the read bench, and again 30 ns
+    later, which drops LATCH at the rising edge after the falling edge that registers it.
+    """
     return f"""Sequencer delays
 .include "{files['header']}"
 .include "{files['stdcells']}"
@@ -286,7 +315,8 @@ vclk clk_source 0 pulse(0 {{supply_volts}} 2.45n 100p 100p 2.4n 5n)
 rclk clk_source clk 50
 vreset reset_source 0 pwl(0 0 7.8n 0 7.9n {{supply_volts}})
 rreset reset_source rst_n 50
-vse se_source 0 pwl(0 0 112.75n 0 112.85n {{supply_volts}} 117.75n {{supply_volts}} 117.85n 0)
+vse se_source 0 pwl(0 0 112.75n 0 112.85n {{supply_volts}} 117.75n {{supply_volts}} 117.85n 0
++ 142.75n 0 142.85n {{supply_volts}} 147.75n {{supply_volts}} 147.85n 0)
 rse se_source se 50
 vdone done_source 0 pwl(0 0 134.45n 0 134.55n {{supply_volts}})
 rdone1 done_source done1 50
@@ -306,28 +336,66 @@ cd1 d1 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(latch) v(done1) v(valid)
-tran 20p 140n 0 100p
-wrdata sequencer.txt v(clk) v(latch) v(done1) v(valid)
+save {' '.join(SEQUENCER_VECTORS)}
+tran 20p 152n 0 100p
+wrdata sequencer.txt {' '.join(SEQUENCER_VECTORS)}
 .endc
 .end
 """
 
 
 def sequencer_figures(folder, supply):
-    """CLK to LATCH and last DONE to VALID, in ns."""
-    waves = model_fit.read_wrdata(folder / "sequencer.txt", ["v(clk)", "v(latch)", "v(done1)", "v(valid)"])
+    """Delay in ns of each output edge from its CLK edge, and VALID_DELAY from the last DONE.
+
+    Each output edge is looked for in the half cycle after its CLK edge, so an edge that moves
+    to the other CLK edge is reported, not matched to it.
+    """
+    waves = model_fit.read_wrdata(folder / "sequencer.txt", SEQUENCER_VECTORS)
     time, half = waves["time"], supply / 2
-    clock = model_fit.crossing(time, waves["v(clk)"], half, True, 131e-9, 134e-9)
-    latch = model_fit.crossing(time, waves["v(latch)"], half, True, 120e-9, 140e-9)
+    delays = {}
+    for name, vector, rising, edge, clock_rising in SEQUENCER_EDGES:
+        clock = model_fit.crossing(time, waves["v(clk)"], half, clock_rising, edge - 1e-9, edge + 1e-9)
+        if clock is None:
+            raise FitError(f"the sequencer run has no {'rising' if clock_rising else 'falling'} CLK edge "
+                           f"at {edge * 1e9:.1f} ns")
+        output = model_fit.crossing(time, waves[vector], half, rising, clock, clock + 2.5e-9)
+        if output is None:
+            raise FitError(f"{vector} does not {'rise' if rising else 'fall'} within half a cycle of the "
+                           f"CLK edge at {edge * 1e9:.1f} ns")
+        delays[name] = (output - clock) * 1e9
     done = model_fit.crossing(time, waves["v(done1)"], half, True, 130e-9, 140e-9)
     valid = model_fit.crossing(time, waves["v(valid)"], half, True, 130e-9, 140e-9)
-    if None in (clock, latch, done, valid):
-        raise FitError("the sequencer run lacks a CLK, LATCH, DONE or VALID edge in its read")
-    if not clock < latch < clock + 2e-9 or not done < valid < done + 2e-9:
-        raise FitError(f"the sequencer's LATCH at {latch * 1e9:.3f} ns or VALID at {valid * 1e9:.3f} ns "
-                       "is not at its edge")
-    return (latch - clock) * 1e9, (valid - done) * 1e9
+    if done is None or valid is None or not done < valid < done + 2e-9:
+        raise FitError("the sequencer run lacks a DONE edge with VALID within 2 ns after it")
+    delays["VALID_DELAY"] = (valid - done) * 1e9
+    return delays
+
+
+def schedule_instants(waves, first, period, reads, supply):
+    """Instants in ns of each read's control edges after its SE rise, one dict per read."""
+    half = supply / 2
+    time = waves["time"]
+    instants = []
+    for k in range(reads):
+        start = first + k * period
+        se = model_fit.crossing(time, waves["v(se)"], half, True, start - 1e-9, start + 1e-9)
+        if se is None:
+            raise FitError(f"read {k + 1} of the transistor read has no SE rise near {start * 1e9:.1f} ns")
+        read = {}
+        for name, vector, rising in SCHEDULE_EVENTS:
+            instant = model_fit.crossing(time, waves[vector], half, rising, se, se + period)
+            if instant is None:
+                raise FitError(f"read {k + 1} of the transistor read has no {name.replace('_', ' ')}")
+            read[name] = (instant - se) * 1e9
+        instants.append(read)
+    return instants
+
+
+def latest_instants(instants):
+    """The latest instant of each control edge over the reads."""
+    if not instants:
+        raise FitError("no read to take the schedule from")
+    return {name: max(read[name] for read in instants) for name, _, _ in SCHEDULE_EVENTS}
 
 
 # Short transistor read, one read per level
@@ -349,16 +417,18 @@ vsupply supply 0 {{vdd}}
 .param reads={len(LEVELS)} tread=30n"""]
     for k in range(1, 17):
         if k <= len(LEVELS):
-            lines.append(f"vsel{k} sel{k} 0 pulse(0 {{vdd}} {{tfirst + {k - 1}*tread - 0.2n}} 100p 100p {{tread - 2n}} 1)")
+            lines.append(f"vsel{k} sel{k} 0 pulse(0 {{vdd}} {{tfirst + {k - 1}*tread - 0.2n}} 100p 100p {{tread - 1n}} 1)")
         else:
             lines.append(f"vsel{k} sel{k} 0 0")
+    # The read keeps the controls as well, for the schedule of each read.
+    lines += [".control", "save " + " ".join(SCHEDULE_VECTORS), ".endc"]
     for include in ("fixture.inc", "dut_read_path.inc", "read_run.inc"):
         lines.append(f'.include "{ROOT / "benches" / include}"')
-    lines.append(".end")
+    lines += [".control", "wrdata schedule.txt " + " ".join(SCHEDULE_VECTORS), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def transistor_reads(folder):
+def transistor_reads(folder, supply):
     deck = folder / "transistor_read.sp"
     resistances = read_measure.read_plan(deck)[:len(LEVELS)]
     waves = read_measure.load_waveforms(folder / "read.txt")
@@ -371,7 +441,9 @@ def transistor_reads(folder):
     for read in reads:
         if read["code"] is None:
             raise BenchError(f"transistor read of {read['resistance']:.0f} Ohm gave no VALID edge")
-    return reads
+    schedule = model_fit.read_wrdata(folder / "schedule.txt", SCHEDULE_VECTORS)
+    instants = schedule_instants(schedule, timing["tfirst"], timing["tread"], len(LEVELS), supply)
+    return reads, instants
 
 
 # Model in Icarus
@@ -512,9 +584,9 @@ def block_parameters(folder, files, supply, environment):
 
     # sequencer
     run_spice("sequencer", sequencer_deck(files, supply), folder, environment)
-    parameters["CLOCK_TO_OUTPUT"], parameters["VALID_DELAY"] = sequencer_figures(folder, supply)
-    progress(f"sequencer: CLK to LATCH {parameters['CLOCK_TO_OUTPUT']:.3f} ns, "
-             f"DONE to VALID {parameters['VALID_DELAY']:.3f} ns")
+    delays = sequencer_figures(folder, supply)
+    parameters.update(delays)
+    progress("sequencer: " + ", ".join(f"{name.lower()} {value:.3f} ns" for name, value in delays.items()))
     parameters["NODE_CEILING"] = supply
     parameters["SEQUENCER_CURRENT"] = SEQUENCER_CURRENT
     parameters["VREF"] = VREF
@@ -566,7 +638,7 @@ def main():
 
         progress("wait for the transistor read")
         finish_spice("transistor_read", read_process, folder, timeout=3000)
-        transistors = transistor_reads(folder)
+        transistors, instants = transistor_reads(folder, supply)
         access_error, latch_error, difference_error, rows = agreement(levels, transistors)
     except (BenchError, FitError, read_measure.MeasureError, subprocess.SubprocessError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -595,6 +667,14 @@ def main():
     else:
         print(f"margin_mv = {margin:.3f}")
     print(f"idd_10k_ua = {levels[0]['idd_ua']:.2f}")
+    # sequencer delays at this corner and the transistor read's schedule
+    for name, _, _, _, _ in SEQUENCER_EDGES:
+        print(f"sequencer_{name.lower().removesuffix('_delay')}_ns = {parameters[name]:.4f}")
+    print(f"sequencer_done_to_valid_ns = {parameters['VALID_DELAY']:.4f}")
+    for k, read in enumerate(instants, 1):
+        print(f"# transistor read {k} from SE, ns: " + ", ".join(f"{name} {value:.3f}" for name, value in read.items()))
+    for name, value in latest_instants(instants).items():
+        print(f"transistor_{name}_ns = {value:.4f}")
     return 0
 
 

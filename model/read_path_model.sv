@@ -12,8 +12,8 @@
 //             tau = TAU_AT_REFERENCE * (I / TAU_REFERENCE_CURRENT) ^ -TAU_EXPONENT
 //   node      V = integral of i from HOLD falling to LATCH rising, over C_k
 //   decision  T_k = (V_A - V_B - VOS_k < 0), after DECISION_TIME + DECISION_SLOPE * ln(1 V / |dV|)
-//   logic     the RTL's outputs reach the analog blocks CLOCK_TO_OUTPUT after its CLK edge,
-//             and VALID leaves VALID_DELAY after its last input
+//   logic     each of the RTL's outputs reaches the analog blocks its own rise or fall delay
+//             after the CLK edge that moves it, and VALID leaves VALID_DELAY after its last input
 //   supply    IDD = QUIESCENT + SEQUENCER + (1 + 3 G) (sum of the four column currents) while WLEN
 
 `timescale 1ns / 1ps
@@ -48,7 +48,14 @@ module read_path_model #(
     parameter real VOS_3 = 0.0,
     parameter real DONE_RESET_DELAY = 0.3,
     // synthesised sequencer, in ns
-    parameter real CLOCK_TO_OUTPUT = 0.0,
+    parameter real WLEN_RISE_DELAY = 0.0,
+    parameter real WLEN_FALL_DELAY = 0.0,
+    parameter real PRECHARGE_RISE_DELAY = 0.0,
+    parameter real PRECHARGE_FALL_DELAY = 0.0,
+    parameter real HOLD_RISE_DELAY = 0.0,
+    parameter real HOLD_FALL_DELAY = 0.0,
+    parameter real LATCH_RISE_DELAY = 0.0,
+    parameter real LATCH_FALL_DELAY = 0.0,
     parameter real VALID_DELAY = 0.0,
     // supply current
     parameter real QUIESCENT_CURRENT = 150e-6,
@@ -76,10 +83,12 @@ module read_path_model #(
   );
 
   // Delays of the synthesised cells
-  assign #(CLOCK_TO_OUTPUT) WLEN = wlen_logic;
-  assign #(CLOCK_TO_OUTPUT) PRECHARGE = precharge_logic;
-  assign #(CLOCK_TO_OUTPUT) HOLD = hold_logic;
-  assign #(CLOCK_TO_OUTPUT) LATCH = latch_logic;
+  // WLEN and PRECHARGE move at the falling CLK edge, through the clock inverter, and each
+  // edge of an output has its own delay.
+  assign #(WLEN_RISE_DELAY, WLEN_FALL_DELAY) WLEN = wlen_logic;
+  assign #(PRECHARGE_RISE_DELAY, PRECHARGE_FALL_DELAY) PRECHARGE = precharge_logic;
+  assign #(HOLD_RISE_DELAY, HOLD_FALL_DELAY) HOLD = hold_logic;
+  assign #(LATCH_RISE_DELAY, LATCH_FALL_DELAY) LATCH = latch_logic;
   assign #(VALID_DELAY) VALID = valid_logic;
 
   // Threshold offsets referred to the cell current, set by a bench for spread runs

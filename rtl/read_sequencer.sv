@@ -1,10 +1,14 @@
 // Read sequencer
 
 module read_sequencer #(
-    parameter int PRECHARGE_CYCLES = 1,
-    parameter int HOLD_CYCLES = 2,
-    parameter int LATCH_CYCLES = 3,
-    parameter int WLEN_CYCLES = 4,
+    // Instants of a read, in edges of one sense after the falling CLK edge that starts it:
+    // HOLD falls and LATCH rises at rising edges, and WLEN falls at a falling edge.
+    // PRECHARGE falls at the first falling edge, and HOLD rises at the rising edge after
+    // WLEN falls.
+    parameter int HOLD_EDGE = 3,
+    parameter int LATCH_EDGE = 4,
+    parameter int WLEN_EDGE = 5,
+    // Shortest read period and reset wait, in cycles
     parameter int READ_CYCLES = 6,
     parameter int RESET_WAIT = 20
 ) (
@@ -25,11 +29,10 @@ module read_sequencer #(
   localparam int COUNT_BITS = $clog2(COUNT_MAX + 1);
 
   // Check the schedule
-  if (PRECHARGE_CYCLES < 1 || PRECHARGE_CYCLES > WLEN_CYCLES ||
-      HOLD_CYCLES < 1 || HOLD_CYCLES >= WLEN_CYCLES ||
-      LATCH_CYCLES < 1 || LATCH_CYCLES > WLEN_CYCLES ||
-      WLEN_CYCLES >= READ_CYCLES || RESET_WAIT < 1) begin : schedule_check
-    $error("read_sequencer: cycle parameters out of order");
+  if (HOLD_EDGE < 2 || HOLD_EDGE > WLEN_EDGE ||
+      LATCH_EDGE < 2 || LATCH_EDGE > WLEN_EDGE ||
+      WLEN_EDGE >= READ_CYCLES || RESET_WAIT < 1) begin : schedule_check
+    $error("read_sequencer: edge parameters out of order");
   end
 
   // Synchronise the reset release
@@ -44,12 +47,11 @@ module read_sequencer #(
   assign sync_reset_n = reset_synchroniser[1];
 
   // Detect and queue requests
-  // An SE rise sampled from the third edge after reset release on is never
-  // dropped; the two edges before it still hold the synchroniser in reset. One
-  // sampled while the sequencer is busy (in the reset wait, or in cycles 1 to
-  // READ_CYCLES - 1 of a read) is held as pending, and its read starts at the
-  // first idle edge, so reads start at least READ_CYCLES apart. Several rises
-  // while busy make one read.
+  // SE is sampled on the falling CLK edge. An SE rise sampled from the first falling edge
+  // after the synchroniser's release on is never dropped. One sampled while the sequencer
+  // is busy (in the reset wait, or at falling edges 1 to READ_CYCLES - 1 of a read) is held
+  // as pending, and its read starts at the first idle falling edge, so reads start at least
+  // READ_CYCLES apart. Several rises while busy make one read.
   logic se_previous;
   logic pending;
   logic [COUNT_BITS-1:0] count;
@@ -59,41 +61,47 @@ module read_sequencer #(
   assign idle = count == '0;
   assign start = idle & (request | pending);
 
-  // Compute the next output states
-  // At edge k of a read (k >= 1) the count still holds READ_CYCLES - k. LATCH
-  // is held low from the edge that samples a rise until that read decides, so
-  // VALID never shows a code older than the last request.
-  logic wlen_next, precharge_next, hold_next, latch_next;
-
-  assign wlen_next = start | (WLEN & count != COUNT_BITS'(READ_CYCLES - WLEN_CYCLES));
-  assign precharge_next = start |
-      (PRECHARGE & count != COUNT_BITS'(READ_CYCLES - PRECHARGE_CYCLES));
-  assign hold_next = start | ~wlen_next |
-      (HOLD & count != COUNT_BITS'(READ_CYCLES - HOLD_CYCLES));
-  assign latch_next = ~(request | pending) &
-      (LATCH | (WLEN & count == COUNT_BITS'(READ_CYCLES - LATCH_CYCLES)));
-
-  // Step the sequence
-  // The first read can start at the (RESET_WAIT + 2)th rising CLK edge that
-  // samples RST_N high. Edges 1 and 2 release the synchroniser, and the wait
-  // count runs down from RESET_WAIT - 1 to 0 over edges 3 to RESET_WAIT + 1.
-  // SE already high at edge 3 counts as a rise.
-  always_ff @(posedge CLK or negedge sync_reset_n) begin
+  // Step the falling-edge stages
+  // At falling edge k of a read (k >= 1) the count holds READ_CYCLES - k.
+  always_ff @(negedge CLK or negedge sync_reset_n) begin
     if (!sync_reset_n) begin
       se_previous <= 1'b0;
       pending <= 1'b0;
-      count <= COUNT_BITS'(RESET_WAIT - 1);
       WLEN <= 1'b0;
       PRECHARGE <= 1'b0;
-      HOLD <= 1'b1;
-      LATCH <= 1'b0;
     end else begin
       se_previous <= SE;
       pending <= (request | pending) & ~idle;
-      if (start) count <= COUNT_BITS'(READ_CYCLES - 1);
+      WLEN <= start | (WLEN & count != COUNT_BITS'(READ_CYCLES - WLEN_EDGE));
+      PRECHARGE <= start;
+    end
+  end
+
+  // Compute the next rising-edge states
+  // At rising edge k of a read (k >= 2) the count still holds READ_CYCLES - k + 1. LATCH is
+  // held low from the rising edge after a request is sampled, as a start or as pending,
+  // until that read's LATCH edge, so VALID never shows a code older than the last request.
+  logic hold_next, latch_next;
+
+  assign hold_next = ~WLEN | (HOLD & count != COUNT_BITS'(READ_CYCLES - HOLD_EDGE + 1));
+  assign latch_next = ~(PRECHARGE | pending) &
+      (LATCH | (WLEN & count == COUNT_BITS'(READ_CYCLES - LATCH_EDGE + 1)));
+
+  // Step the count and the rising-edge controls
+  // The count loads at the one rising edge while PRECHARGE is high, the first of a read, so
+  // the clock inverter drives only the four falling-edge flip-flops. The first read can
+  // start at the falling edge after the (RESET_WAIT + 1)th rising CLK edge that samples
+  // RST_N high. Rising edges 1 and 2 release the synchroniser, and the wait count runs down
+  // from RESET_WAIT - 1 to 0 over rising edges 3 to RESET_WAIT + 1. SE already high at the
+  // falling edge after rising edge 2 counts as a rise.
+  always_ff @(posedge CLK or negedge sync_reset_n) begin
+    if (!sync_reset_n) begin
+      count <= COUNT_BITS'(RESET_WAIT - 1);
+      HOLD <= 1'b1;
+      LATCH <= 1'b0;
+    end else begin
+      if (PRECHARGE) count <= COUNT_BITS'(READ_CYCLES - 1);
       else if (!idle) count <= count - 1'b1;
-      WLEN <= wlen_next;
-      PRECHARGE <= precharge_next;
       HOLD <= hold_next;
       LATCH <= latch_next;
     end

@@ -15,9 +15,9 @@ Ripple edges, times from the read's SE edge:
   steps from phase to phase, and the phase sets the edge's polarity, so over the
   four runs each such read meets four offsets and both polarities, and each
   comparator meets all eight offsets.
-- Every other read keeps the square at the run's phase while WLEN is high
-  (4.7 to 24.7 ns after SE): at phase p the square rises at p / 360 x 20 ns
-  after SE, modulo 20 ns.
+- Every other read keeps the square at the run's phase while the read runs
+  (2.2 to 24.7 ns after SE, from the word-line rise to the decisions): at
+  phase p the square rises at p / 360 x 20 ns after SE, modulo 20 ns.
 - Between these edges the square runs at 10 ns half periods, and one plateau
   per gap is stretched or shrunk (never below 9 ns) to meet the next fixed edge.
 """
@@ -32,7 +32,7 @@ HALF_PERIOD = 10e-9
 RAMP = 200e-12
 MIN_SPACING = 9e-9
 LATCH_AFTER_SE = 19.7e-9
-WLEN_WINDOW = (4.7e-9, 24.7e-9)
+READ_WINDOW = (2.2e-9, 24.7e-9)
 OFFSETS = tuple(step * 0.2e-9 for step in range(8))
 PHASES = (0, 90, 180, 270)
 RISING = {0: True, 90: False, 180: False, 270: True}
@@ -105,13 +105,13 @@ def fixed_edges(phase, first, period, resistances):
             near_count += 1
             continue
         k = 0
-        while origin + k * HALF_PERIOD <= WLEN_WINDOW[1] + 1e-15:
+        while origin + k * HALF_PERIOD <= READ_WINDOW[1] + 1e-15:
             instant = origin + k * HALF_PERIOD
-            if instant >= WLEN_WINDOW[0] - 1e-15:
+            if instant >= READ_WINDOW[0] - 1e-15:
                 edges.append((start + instant, k % 2 == 0, number))
             k += 1
         k = -1
-        while origin + k * HALF_PERIOD >= WLEN_WINDOW[0] - 1e-15:
+        while origin + k * HALF_PERIOD >= READ_WINDOW[0] - 1e-15:
             edges.append((start + origin + k * HALF_PERIOD, k % 2 == 0, number))
             k -= 1
     edges.sort()

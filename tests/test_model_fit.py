@@ -165,3 +165,137 @@ def test_error_rate_cases_are_log_normal_and_seeded():
     logs = np.log([case[0] for case in first])
     assert np.std(logs) == pytest.approx(0.05, rel=0.05)
     assert np.exp(np.median(logs)) == pytest.approx(20e3, rel=0.01)
+
+
+# Sequencer delays and the transistor read's schedule
+
+def edges_wave(time, transitions, supply=1.2, initial=0.0):
+    """A logic waveform with 20 ps ramps centred on each (instant, level) transition."""
+    wave = np.full_like(time, initial)
+    level = initial
+    for instant, target in transitions:
+        ramp = np.clip((time - instant) / 20e-12 + 0.5, 0.0, 1.0)
+        wave = np.where(time >= instant - 10e-12, level + (target - level) * ramp, wave)
+        level = target
+    return wave * supply
+
+
+SEQUENCER_KNOWN = {"WLEN_RISE_DELAY": 0.52, "PRECHARGE_RISE_DELAY": 0.57, "PRECHARGE_FALL_DELAY": 0.36,
+                   "HOLD_FALL_DELAY": 0.30, "LATCH_RISE_DELAY": 0.40, "WLEN_FALL_DELAY": 0.43,
+                   "HOLD_RISE_DELAY": 0.32, "LATCH_FALL_DELAY": 0.47}
+
+
+def sequencer_waves(path, delays, precharge_rise_edge=115.0e-9, precharge_fall_edge=120.0e-9,
+                    latch_fall_edge=147.5e-9):
+    time = np.arange(0.0, 152e-9, 10e-12)
+    clock = []
+    for k in range(30):
+        clock += [(2.5e-9 + 5e-9 * k, 1.0), (5.0e-9 + 5e-9 * k, 0.0)]
+    ns = 1e-9
+    columns = {
+        "v(clk)": edges_wave(time, clock),
+        "v(wlen)": edges_wave(time, [(115e-9 + delays["WLEN_RISE_DELAY"] * ns, 1.0),
+                                     (140e-9 + delays["WLEN_FALL_DELAY"] * ns, 0.0)]),
+        "v(precharge)": edges_wave(time, [(precharge_rise_edge + delays["PRECHARGE_RISE_DELAY"] * ns, 1.0),
+                                          (precharge_fall_edge + delays["PRECHARGE_FALL_DELAY"] * ns, 0.0)]),
+        "v(hold)": edges_wave(time, [(127.5e-9 + delays["HOLD_FALL_DELAY"] * ns, 0.0),
+                                     (142.5e-9 + delays["HOLD_RISE_DELAY"] * ns, 1.0)], initial=1.0),
+        "v(latch)": edges_wave(time, [(132.5e-9 + delays["LATCH_RISE_DELAY"] * ns, 1.0),
+                                      (latch_fall_edge + delays["LATCH_FALL_DELAY"] * ns, 0.0)]),
+        "v(done1)": edges_wave(time, [(134.5e-9, 1.0)]),
+        "v(valid)": edges_wave(time, [(134.7e-9, 1.0), (latch_fall_edge + 0.6e-9, 0.0)]),
+    }
+    names = ["time"] + list(columns)
+    data = np.column_stack([time] + [columns[name] for name in names[1:]])
+    np.savetxt(path / "sequencer.txt", data, header=" ".join(names), comments="")
+
+
+def test_sequencer_figures_known_answer(tmp_path):
+    print("sequencer delays from a stand-in run with known delays")
+    sequencer_waves(tmp_path, SEQUENCER_KNOWN)
+    delays = model_bench.sequencer_figures(tmp_path, 1.2)
+    for name, value in SEQUENCER_KNOWN.items():
+        assert delays[name] == pytest.approx(value, abs=2e-3), name
+    assert delays["VALID_DELAY"] == pytest.approx(0.2, abs=2e-3)
+
+
+def test_sequencer_figures_refuse_an_edge_on_the_other_clock_edge(tmp_path):
+    print("PRECHARGE rising at the rising CLK edge instead of the falling one must fail")
+    sequencer_waves(tmp_path, SEQUENCER_KNOWN, precharge_rise_edge=112.5e-9)
+    with pytest.raises(FitError, match="v\\(precharge\\) does not rise"):
+        model_bench.sequencer_figures(tmp_path, 1.2)
+
+
+def test_sequencer_figures_refuse_precharge_of_half_a_cycle(tmp_path):
+    print("PRECHARGE falling at the rising CLK edge instead of the falling one after it must fail")
+    sequencer_waves(tmp_path, SEQUENCER_KNOWN, precharge_fall_edge=117.5e-9)
+    with pytest.raises(FitError, match="v\\(precharge\\) does not fall"):
+        model_bench.sequencer_figures(tmp_path, 1.2)
+
+
+def test_sequencer_figures_refuse_latch_on_the_falling_edge(tmp_path):
+    print("LATCH falling at the falling CLK edge instead of the rising one after it must fail")
+    sequencer_waves(tmp_path, SEQUENCER_KNOWN, latch_fall_edge=145.0e-9)
+    with pytest.raises(FitError, match="v\\(latch\\) does not fall"):
+        model_bench.sequencer_figures(tmp_path, 1.2)
+
+
+def test_sequencer_figures_refuse_missing_output(tmp_path):
+    print("a sequencer run without HOLD must fail")
+    sequencer_waves(tmp_path, SEQUENCER_KNOWN)
+    text = (tmp_path / "sequencer.txt").read_text().replace("v(hold)", "v(spare)")
+    (tmp_path / "sequencer.txt").write_text(text)
+    with pytest.raises(FitError, match="lacks v\\(hold\\)"):
+        model_bench.sequencer_figures(tmp_path, 1.2)
+
+
+def schedule_waves(offsets, reads=2, first=112.8e-9, period=30e-9):
+    """Transistor-read controls with each read's edges at the given offsets from its SE rise."""
+    time = np.arange(100e-9, first + reads * period, 10e-12)
+    events = {vector: [] for vector in model_bench.SCHEDULE_VECTORS}
+    for k in range(reads):
+        se = first + k * period
+        events["v(se)"] += [(se, 1.0), (se + 5e-9, 0.0)]
+        for name, vector, rising in model_bench.SCHEDULE_EVENTS:
+            events[vector].append((se + offsets[k][name] * 1e-9, 1.0 if rising else 0.0))
+        # LATCH falls half a cycle after PRECHARGE rises and HOLD rises half a cycle after WLEN
+        # falls, as in a read
+        events["v(xdut.latch)"].append((se + (offsets[k]["precharge_rise"] + 2.5) * 1e-9, 0.0))
+        events["v(xdut.hold)"].append((se + (offsets[k]["wlen_fall"] + 2.5) * 1e-9, 1.0))
+    waves = {"time": time}
+    for vector, transitions in events.items():
+        initial = 1.0 if vector == "v(xdut.hold)" else 0.0
+        waves[vector] = edges_wave(time, sorted(transitions), initial=initial)
+    return waves
+
+
+SCHEDULE_KNOWN = {"wlen_rise": 2.73, "precharge_rise": 2.77, "precharge_fall": 7.66, "hold_fall": 15.0,
+                  "latch_rise": 20.1, "wlen_fall": 27.63}
+
+
+def test_schedule_instants_known_answer():
+    print("schedule of two stand-in reads, the second 0.05 ns later")
+    later = {name: value + 0.05 for name, value in SCHEDULE_KNOWN.items()}
+    waves = schedule_waves([SCHEDULE_KNOWN, later])
+    instants = model_bench.schedule_instants(waves, 112.8e-9, 30e-9, 2, 1.2)
+    for name, value in SCHEDULE_KNOWN.items():
+        assert instants[0][name] == pytest.approx(value, abs=2e-3), name
+        assert instants[1][name] == pytest.approx(value + 0.05, abs=2e-3), name
+
+
+def test_latest_instants_either_order():
+    print("the latest instant of each edge whichever read comes first")
+    later = {name: value + 0.05 for name, value in SCHEDULE_KNOWN.items()}
+    for order in ([SCHEDULE_KNOWN, later], [later, SCHEDULE_KNOWN]):
+        latest = model_bench.latest_instants(order)
+        assert latest == pytest.approx(later)
+    with pytest.raises(FitError):
+        model_bench.latest_instants([])
+
+
+def test_schedule_instants_refuse_missing_edge():
+    print("a read whose HOLD never falls must fail")
+    waves = schedule_waves([SCHEDULE_KNOWN, SCHEDULE_KNOWN])
+    waves["v(xdut.hold)"] = np.full_like(waves["time"], 1.2)
+    with pytest.raises(FitError, match="hold fall"):
+        model_bench.schedule_instants(waves, 112.8e-9, 30e-9, 2, 1.2)

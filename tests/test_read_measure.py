@@ -1,5 +1,6 @@
 """Read measurement tests"""
 
+import io
 import sys
 from pathlib import Path
 
@@ -31,13 +32,15 @@ def two_reads(access=(21.2e-9, 22.5e-9), codes=(2, 1), errors_mv=(3.0, 7.0)):
     waves = {"time": time, "vdd": np.full_like(time, VDD)}
     waves["se"] = edge_wave(time, [(starts[0], VDD), (starts[0] + 5e-9, 0),
                                    (starts[1], VDD), (starts[1] + 5e-9, 0)])
-    latch_edges, valid_edges, d0_edges, d1_edges = [], [], [], []
+    latch_edges, hold_edges, valid_edges, d0_edges, d1_edges = [], [], [], [], []
     for start, delay, code in zip(starts, access, codes):
         latch_edges += [(start + 4.6e-9, 0), (start + 19.6e-9, VDD)]
+        hold_edges += [(start + 14.6e-9, 0), (start + 24.6e-9, VDD)]
         valid_edges += [(start + 4.7e-9, 0), (start + delay, VDD)]
         d1_edges.append((start + delay - 0.2e-9, VDD * (code >> 1)))
         d0_edges.append((start + delay - 0.2e-9, VDD * (code & 1)))
     waves["latch"] = edge_wave(time, latch_edges, VDD)
+    waves["hold"] = edge_wave(time, hold_edges, VDD)
     waves["valid"] = edge_wave(time, valid_edges, VDD)
     waves["d1"] = edge_wave(time, d1_edges)
     waves["d0"] = edge_wave(time, d0_edges)
@@ -92,6 +95,8 @@ def test_known_reads():
     assert figures["access_ns"] == pytest.approx(22.5, abs=0.01)
     assert figures["latch_valid_ns"] == pytest.approx(2.9, abs=0.01)
     assert figures["bitline_error_mv"] == pytest.approx(7.0, abs=0.01)
+    assert reads[0]["window_ns"] == pytest.approx(5.0, abs=0.01)
+    assert figures["bitline_window_mv"] == pytest.approx(7.0, abs=0.01)
 
 
 def test_worst_in_both_orders():
@@ -199,3 +204,84 @@ def test_se_rise_at_the_end_is_ignored():
         extended[name] = np.concatenate([value, fill])
     extended["se"][-5:] = VDD
     assert len(rm.measure_reads(extended, [40e3, 20e3])) == 2
+
+
+def spiked_bitline(waves, spikes):
+    """Bitline at VREF with rectangular excursions of (instant, width, mV)."""
+    time = waves["time"]
+    bl = np.full_like(time, rm.VREF)
+    for instant, width, excursion_mv in spikes:
+        bl = np.where((time >= instant) & (time < instant + width), rm.VREF + excursion_mv * 1e-3, bl)
+    waves["bl"] = bl
+    return waves
+
+
+def test_bitline_window_known_answer():
+    print("counting a bitline excursion inside the window and none just outside it")
+    # HOLD falls at SE + 14.6 ns and LATCH rises at SE + 19.6 ns.
+    waves = spiked_bitline(two_reads(), [(0.3e-9 + 16.0e-9, 0.5e-9, -12.0),
+                                         (0.3e-9 + 14.0e-9, 0.45e-9, -25.0),
+                                         (0.3e-9 + 19.8e-9, 1.0e-9, -40.0),
+                                         (50.3e-9 + 18.0e-9, 0.3e-9, 8.0),
+                                         (50.3e-9 + 5.0e-9, 2.0e-9, 60.0)])
+    reads = rm.measure_reads(waves, [40e3, 20e3])
+    assert reads[0]["bitline_window_mv"] == pytest.approx(12.0, abs=0.01)
+    assert reads[1]["bitline_window_mv"] == pytest.approx(8.0, abs=0.01)
+    assert reads[0]["bitline_error_mv"] == pytest.approx(0.0, abs=0.01)
+    assert rm.summary(reads)["bitline_window_mv"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_bitline_window_worst_in_both_orders():
+    print("picking the worst bitline window in either order")
+    for first, second in ((12.0, 8.0), (8.0, 12.0)):
+        waves = spiked_bitline(two_reads(), [(0.3e-9 + 17.0e-9, 0.5e-9, first),
+                                             (50.3e-9 + 17.0e-9, 0.5e-9, -second)])
+        figures = rm.summary(rm.measure_reads(waves, [40e3, 20e3]))
+        assert figures["bitline_window_mv"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_swapped_hold_edge_gives_no_window():
+    print("leaving the bitline window out when HOLD rises where it should fall")
+    waves = two_reads()
+    waves["hold"] = VDD - waves["hold"]
+    reads = rm.measure_reads(waves, [40e3, 20e3])
+    assert all("bitline_window_mv" not in read for read in reads)
+    figures = rm.summary(reads)
+    assert "bitline_window_mv" not in figures
+    text = io.StringIO()
+    rm.report(reads, figures, out=text)
+    out = text.getvalue()
+    assert "bitline_window_mv =" not in out and "# bitline_window_mv not measured" in out
+
+
+def test_hold_after_latch_gives_no_window():
+    print("leaving the bitline window out when HOLD falls after LATCH")
+    waves = two_reads()
+    late = [(start + 20.0e-9, 0) for start in (0.3e-9, 50.3e-9)]
+    waves["hold"] = edge_wave(waves["time"], [late[0], (0.3e-9 + 24.6e-9, VDD), late[1],
+                                              (50.3e-9 + 24.6e-9, VDD)], VDD)
+    figures = rm.summary(rm.measure_reads(waves, [40e3, 20e3]))
+    assert "bitline_window_mv" not in figures
+
+
+def test_missing_or_garbled_hold_fails(tmp_path):
+    print("failing on a missing or garbled HOLD column")
+    waves = two_reads()
+    names = ["time"] + [name for name in waves if name not in ("time", "hold")]
+    write_table(tmp_path / "no_hold.txt", waves, names)
+    with pytest.raises(rm.MeasureError, match="hold"):
+        rm.load_waveforms(tmp_path / "no_hold.txt")
+    broken = dict(waves)
+    broken["hold"] = np.where(waves["time"] > 20e-9, np.nan, waves["hold"])
+    write_table(tmp_path / "nan_hold.txt", broken)
+    with pytest.raises(rm.MeasureError):
+        rm.load_waveforms(tmp_path / "nan_hold.txt")
+    write_table(tmp_path / "text_hold.txt", waves)
+    lines = (tmp_path / "text_hold.txt").read_text().splitlines()
+    column = lines[0].split().index("v(hold)")
+    words = lines[5].split()
+    words[column] = "low"
+    lines[5] = " ".join(words)
+    (tmp_path / "text_hold.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(rm.MeasureError):
+        rm.load_waveforms(tmp_path / "text_hold.txt")

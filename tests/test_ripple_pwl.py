@@ -74,7 +74,7 @@ def test_near_threshold_offsets(generated, schedule):
     first, period, resistances = schedule
     assert len(resistances) >= 16
     near = [n for n, r in enumerate(resistances, 1) if rp.near_threshold(r)]
-    assert near == [3, 4, 8, 9, 10, 11, 12, 13]
+    assert near == [3, 4, 5, 6, 7, 8, 13, 15]
     phases = parse(generated)
     met = {n: set() for n in near}
     for phase, points in phases.items():
@@ -92,7 +92,7 @@ def test_near_threshold_offsets(generated, schedule):
     for number, seen in met.items():
         assert len({offset for offset, _ in seen}) >= 4, number
         assert {rising for _, rising in seen} == {True, False}, number
-    comparators = {3: (3, 4), 2: (8, 9, 13), 1: (10, 11, 12)}
+    comparators = {3: (3, 13, 15), 2: (4, 5, 8), 1: (6, 7)}
     for reads in comparators.values():
         swept = {offset for number in reads for offset, _ in met[number]}
         assert swept == {0, 2, 4, 6, 8, 10, 12, 14}
@@ -107,7 +107,7 @@ def test_other_reads_keep_the_phase(generated, schedule):
             if rp.near_threshold(resistance):
                 continue
             start = first + (number - 1) * period
-            inside = [(t - start, up) for t, up, _ in edges if start + 4.7e-9 <= t <= start + 24.7e-9]
+            inside = [(t - start, up) for t, up, _ in edges if start + 2.2e-9 <= t <= start + 24.7e-9]
             assert inside, (phase, number)
             for offset, rising in inside:
                 cycles = (offset - phase / 360 * 20e-9) / 10e-9

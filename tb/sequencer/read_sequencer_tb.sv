@@ -1,10 +1,13 @@
 // Read sequencer bench
 //
 // Self-checking bench of read_sequencer inside read_path_model at the model's defaults.
-// Rising CLK edges are numbered as cycles from 0 at 2.5 ns, 5 ns apart. The host launches
-// SE 0.3 ns after an edge for one cycle, ignores VALID at the edge that samples SE and
-// polls it on every later edge. WLEN, PRECHARGE, HOLD, LATCH, VALID and D are traced
-// 1 ns after every edge and compared with the schedule that the RTL's parameters give.
+// Rising CLK edges are numbered as cycles from 0 at 2.5 ns, 5 ns apart, and half cycles
+// from 0 at the same edge, so cycle n rises at half cycle 2n and falls at 2n + 1. The host
+// launches SE 0.3 ns after a rising edge for one cycle, the sequencer samples it at the
+// falling edge of that cycle, and the host ignores VALID at the first rising edge after SE
+// and polls it on every later rising edge. WLEN, PRECHARGE, HOLD, LATCH, VALID and D are
+// traced 1 ns after every rising and falling edge and compared with the schedule that the
+// RTL's parameters give.
 // Every failed check prints a line starting with FAIL, and the last line is failures = N.
 
 `timescale 1ns / 1ps
@@ -17,6 +20,7 @@ module read_sequencer_tb;
   localparam real SAMPLE_DELAY = 1.0;
   localparam real SETTLE = 0.01;
   localparam int MAX_CYCLES = 3000;
+  localparam int MAX_HALVES = 2 * MAX_CYCLES;
   localparam int MAX_READS = 400;
   localparam int MAX_RESETS = 40;
 
@@ -40,21 +44,23 @@ module read_sequencer_tb;
   );
 
   // Schedule parameters of the RTL
-  int precharge_cycles, hold_cycles, latch_cycles, wlen_cycles, read_cycles, reset_wait;
+  int hold_edge, latch_edge, wlen_edge, read_cycles, reset_wait;
 
   // Failure count
   int failures = 0;
   int cycle = -1;
+  int half_cycle = -1;
 
   task automatic fail(input string check, input string detail);
     failures = failures + 1;
     $display("FAIL %s: %s (%.3f ns, cycle %0d)", check, detail, $realtime, cycle);
   endtask
 
-  // A trace failure gives the sample time of the cycle, not the time of the check
+  // A trace failure gives the sample time of the half cycle, not the time of the check
   task automatic fail_trace(input string check, input string detail, input int number);
     failures = failures + 1;
-    $display("FAIL %s: %s (%.3f ns, cycle %0d)", check, detail, edge_time(number) + SAMPLE_DELAY, number);
+    $display("FAIL %s: %s (%.3f ns, cycle %.1f)", check, detail, half_time(number) + SAMPLE_DELAY,
+             number / 2.0);
   endtask
 
   task automatic finish_bench();
@@ -63,13 +69,17 @@ module read_sequencer_tb;
   endtask
 
   // Clock
-  // The cycle number moves before CLK rises, so every process woken by the edge sees it.
+  // The cycle and half-cycle numbers move before CLK does, so every process woken by the
+  // edge sees them.
   initial begin
     #(FIRST_EDGE);
     forever begin
       cycle = cycle + 1;
+      half_cycle = half_cycle + 1;
       CLK = 1'b1;
-      #(CLOCK_PERIOD / 2) CLK = 1'b0;
+      #(CLOCK_PERIOD / 2);
+      half_cycle = half_cycle + 1;
+      CLK = 1'b0;
       #(CLOCK_PERIOD / 2);
     end
   end
@@ -78,34 +88,49 @@ module read_sequencer_tb;
     return FIRST_EDGE + number * CLOCK_PERIOD;
   endfunction
 
+  function automatic real half_time(input int number);
+    return FIRST_EDGE + number * CLOCK_PERIOD / 2;
+  endfunction
+
+  // Half cycles of the rising and the falling edge of a cycle
+  function automatic int rising_half(input int number);
+    return 2 * number;
+  endfunction
+
+  function automatic int falling_half(input int number);
+    return 2 * number + 1;
+  endfunction
+
   always @(posedge CLK)
     if (cycle >= MAX_CYCLES - 1) begin
       fail("watchdog", $sformatf("the bench did not end within %0d cycles", MAX_CYCLES));
       finish_bench();
     end
 
-  // Trace after every edge
-  logic trace [0:SIGNALS-1][0:MAX_CYCLES-1];
-  logic [1:0] d_trace [0:MAX_CYCLES-1];
+  // Trace after every rising and falling edge
+  logic trace [0:SIGNALS-1][0:MAX_HALVES-1];
+  logic [1:0] d_trace [0:MAX_HALVES-1];
 
-  always @(posedge CLK) begin
+  always @(posedge CLK or negedge CLK) begin
     #(SAMPLE_DELAY);
-    if (cycle >= 0 && cycle < MAX_CYCLES) begin
-      trace[WLEN_TRACE][cycle] = WLEN;
-      trace[PRECHARGE_TRACE][cycle] = dut.PRECHARGE;
-      trace[HOLD_TRACE][cycle] = dut.HOLD;
-      trace[LATCH_TRACE][cycle] = dut.LATCH;
-      trace[VALID_TRACE][cycle] = VALID;
-      d_trace[cycle] = D;
+    if (half_cycle >= 0 && half_cycle < MAX_HALVES) begin
+      trace[WLEN_TRACE][half_cycle] = WLEN;
+      trace[PRECHARGE_TRACE][half_cycle] = dut.PRECHARGE;
+      trace[HOLD_TRACE][half_cycle] = dut.HOLD;
+      trace[LATCH_TRACE][half_cycle] = dut.LATCH;
+      trace[VALID_TRACE][half_cycle] = VALID;
+      d_trace[half_cycle] = D;
     end
   end
 
   // Reads and resets the checks expect
+  // A read's request is the cycle whose falling edge samples its SE rise, and its start
+  // the cycle whose falling edge starts it.
   int read_request [0:MAX_READS-1];
   int read_start [0:MAX_READS-1];
   int reads = 0;
   real reset_assert_time [0:MAX_RESETS-1];
-  int reset_release_cycle [0:MAX_RESETS-1];
+  int reset_release_half [0:MAX_RESETS-1];
   int resets = 0;
 
   task automatic expect_read(input int request, input int start);
@@ -146,27 +171,29 @@ module read_sequencer_tb;
     else #(instant - $realtime);
   endtask
 
-  // One SE pulse, sampled at the edge of cycle request
+  // One SE pulse, launched after the rising edge of cycle request and sampled at its falling edge
   task automatic pulse_se(input int request, input real resistance);
-    wait_cycle(request - 1);
-    wait_until(edge_time(request - 1) + LAUNCH_DELAY);
-    cell_resistance = resistance;
-    SE = 1'b1;
     wait_cycle(request);
     wait_until(edge_time(request) + LAUNCH_DELAY);
+    cell_resistance = resistance;
+    SE = 1'b1;
+    wait_cycle(request + 1);
+    wait_until(edge_time(request + 1) + LAUNCH_DELAY);
     SE = 1'b0;
   endtask
 
   // Host poll of one read
-  // VALID and D are read at the edge itself, before the sequencer's registers move, as a
-  // host register would sample them. The poll ends at the last edge before the earliest
-  // next read can start, so a read that decides later than that counts as a miss.
+  // VALID and D are read at the rising edge itself, before the sequencer's registers move,
+  // as a host register would sample them. The first rising edge after SE still shows the
+  // read before, so the polls start at the second. The poll ends at the last rising edge
+  // before the earliest next read can start, so a read that decides later than that counts
+  // as a miss.
   task automatic poll(input string name, input int request, input int start, input real resistance,
                       input int last, input bit want_valid, output int seen);
     int code;
     code = expected_code(resistance);
     seen = -1;
-    for (int number = request + 1; number <= last && seen < 0; number++) begin
+    for (int number = request + 2; number <= last && seen < 0; number++) begin
       wait_cycle(number);
       if (VALID === 1'b1) seen = number;
       else if (VALID !== 1'b0) fail(name, $sformatf("VALID is %b at a poll", VALID));
@@ -174,17 +201,17 @@ module read_sequencer_tb;
     if (!want_valid) begin
       if (seen >= 0)
         fail(name, $sformatf("VALID seen at +%0d, expected none to +%0d", seen - request, last - request));
-      else $display("%s: no VALID from +1 to +%0d, as expected", name, last - request);
+      else $display("%s: no VALID from +2 to +%0d, as expected", name, last - request);
       return;
     end
     if (seen < 0) begin
       fail(name, $sformatf("no VALID at the polls of cycles %0d to %0d (SE sampled at cycle %0d)",
-                           request + 1, last, request));
+                           request + 2, last, request));
       return;
     end
-    if (seen <= start + latch_cycles)
+    if (seen <= start + latch_edge)
       fail(name, $sformatf("VALID seen at the poll of cycle %0d, not after the read's LATCH edge at cycle %0d",
-                           seen, start + latch_cycles));
+                           seen, start + latch_edge));
     if (D !== 2'(code))
       fail(name, $sformatf("%.0f Ohm read D = %0d, expected %0d", resistance, D, code));
     $display("%s: %.0f Ohm, SE sampled at cycle %0d, start +%0d, VALID seen at +%0d, D = %0d (expected %0d)",
@@ -195,7 +222,7 @@ module read_sequencer_tb;
     int seen;
     expect_read(request, start);
     pulse_se(request, resistance);
-    poll(name, request, start, resistance, start + read_cycles - 1, 1'b1, seen);
+    poll(name, request, start, resistance, start + read_cycles, 1'b1, seen);
   endtask
 
   // Reset control
@@ -216,19 +243,22 @@ module read_sequencer_tb;
     end
     RST_N = 1'b0;
     reset_assert_time[resets] = $realtime;
-    reset_release_cycle[resets] = MAX_CYCLES;
+    reset_release_half[resets] = MAX_HALVES;
     resets = resets + 1;
     #(SETTLE);
     check_reset_values(name);
   endtask
 
-  // Release after the next edge; first_idle is the first edge that can start a read
+  // Release after the next rising edge
+  // The synchroniser lets the sequencer go at the second rising edge after the release, and
+  // first_idle is the cycle whose falling edge can first start a read, RESET_WAIT falling
+  // edges later.
   task automatic release_reset(input string name, output int first_idle);
     @(posedge CLK);
     #2.0;
     RST_N = 1'b1;
-    reset_release_cycle[resets - 1] = cycle + 2;
-    first_idle = cycle + 2 + reset_wait;
+    reset_release_half[resets - 1] = rising_half(cycle + 2);
+    first_idle = cycle + 1 + reset_wait;
     #(SETTLE);
     check_reset_values(name);
   endtask
@@ -248,22 +278,24 @@ module read_sequencer_tb;
   end
 
   // Reference schedule
-  // Each read has the edge that samples its SE (request) and the edge that starts it.
-  // WLEN is high for WLEN_CYCLES from the start, PRECHARGE for PRECHARGE_CYCLES, HOLD is
-  // low from HOLD_CYCLES to WLEN_CYCLES, and LATCH is low from a request's edge until its
-  // read's LATCH_CYCLES edge. Reset puts every output at its reset value and drops the
-  // reads started before it. VALID is expected low while LATCH is, and D is 0 in reset.
-  logic expected [0:SIGNALS-1][0:MAX_CYCLES-1];
-  int last_reset_at [0:MAX_CYCLES-1];
+  // Each read has the falling edge that samples its SE (request) and the falling edge that
+  // starts it. From the start WLEN is high until falling edge WLEN_EDGE and PRECHARGE until
+  // the next falling edge, HOLD is low from rising edge HOLD_EDGE to the rising edge after
+  // WLEN falls, and LATCH is low from the rising edge after a request's falling edge until
+  // its read's rising edge LATCH_EDGE.
+  // Reset puts every output at its reset value and drops the reads started before it.
+  // VALID is expected low while LATCH is, and D is 0 in reset. Every index is a half cycle.
+  logic expected [0:SIGNALS-1][0:MAX_HALVES-1];
+  int last_reset_at [0:MAX_HALVES-1];
   int checked_through = -1;
-  int reference_reset_cycle = -1;
+  int reference_reset_half = -1;
   logic reference_latch = 1'b0;
   bit mismatch_before [0:SIGNALS-1];
 
   function automatic bit in_reset(input int number);
     for (int index = 0; index < resets; index++)
-      if (reset_assert_time[index] <= edge_time(number) + SAMPLE_DELAY &&
-          number < reset_release_cycle[index])
+      if (reset_assert_time[index] <= half_time(number) + SAMPLE_DELAY &&
+          number < reset_release_half[index])
         return 1'b1;
     return 1'b0;
   endfunction
@@ -272,7 +304,7 @@ module read_sequencer_tb;
     logic wlen, precharge, hold, rise, held;
     int start;
     if (in_reset(number)) begin
-      reference_reset_cycle = number;
+      reference_reset_half = number;
       reference_latch = 1'b0;
       expected[WLEN_TRACE][number] = 1'b0;
       expected[PRECHARGE_TRACE][number] = 1'b0;
@@ -288,12 +320,12 @@ module read_sequencer_tb;
       held = 1'b0;
       for (int index = 0; index < reads; index++) begin
         start = read_start[index];
-        if (start <= reference_reset_cycle) continue;
-        if (number >= start && number < start + wlen_cycles) wlen = 1'b1;
-        if (number >= start && number < start + precharge_cycles) precharge = 1'b1;
-        if (number >= start + hold_cycles && number < start + wlen_cycles) hold = 1'b0;
-        if (number == start + latch_cycles) rise = 1'b1;
-        if (number >= read_request[index] && number <= start) held = 1'b1;
+        if (falling_half(start) <= reference_reset_half) continue;
+        if (number >= falling_half(start) && number < falling_half(start + wlen_edge)) wlen = 1'b1;
+        if (number >= falling_half(start) && number < falling_half(start + 1)) precharge = 1'b1;
+        if (number >= rising_half(start + hold_edge) && number < rising_half(start + wlen_edge + 1)) hold = 1'b0;
+        if (number == rising_half(start + latch_edge)) rise = 1'b1;
+        if (number >= rising_half(read_request[index] + 1) && number <= rising_half(start + 1)) held = 1'b1;
       end
       if (held) reference_latch = 1'b0;
       else if (rise) reference_latch = 1'b1;
@@ -304,7 +336,7 @@ module read_sequencer_tb;
       expected[VALID_TRACE][number] = reference_latch ? 1'bx : 1'b0;
       expected[D_TRACE][number] = 1'bx;
     end
-    last_reset_at[number] = reference_reset_cycle;
+    last_reset_at[number] = reference_reset_half;
   endtask
 
   function automatic logic seen_value(input int signal, input int number);
@@ -312,7 +344,7 @@ module read_sequencer_tb;
     return trace[signal][number];
   endfunction
 
-  // Rises and falls of a signal over cycles first to last, counted from base
+  // Rises and falls of a signal over half cycles first to last, in cycles from base
   function automatic string transitions(input int signal, input int first, input int last, input int base,
                                         input bit reference);
     string text;
@@ -322,38 +354,39 @@ module read_sequencer_tb;
       if (number < 1) continue;
       previous = reference ? expected[signal][number - 1] : seen_value(signal, number - 1);
       present = reference ? expected[signal][number] : seen_value(signal, number);
-      if (previous === 1'b0 && present === 1'b1) text = {text, $sformatf(" rise +%0d", number - base)};
-      if (previous === 1'b1 && present === 1'b0) text = {text, $sformatf(" fall +%0d", number - base)};
-      if (present !== 1'b0 && present !== 1'b1) text = {text, $sformatf(" %b at +%0d", present, number - base)};
+      if (previous === 1'b0 && present === 1'b1) text = {text, $sformatf(" rise +%.1f", (number - base) / 2.0)};
+      if (previous === 1'b1 && present === 1'b0) text = {text, $sformatf(" fall +%.1f", (number - base) / 2.0)};
+      if (present !== 1'b0 && present !== 1'b1)
+        text = {text, $sformatf(" %b at +%.1f", present, (number - base) / 2.0)};
     end
     if (text == "") text = " none";
     return text;
   endfunction
 
+  // Positions are in cycles from the rising edge that the read's SE follows
   function automatic string describe(input int signal, input int number);
-    int owner;
+    int owner, base;
     owner = -1;
-    if (last_reset_at[number] == number) return $sformatf("in reset at cycle %0d", number);
+    if (last_reset_at[number] == number) return $sformatf("in reset at cycle %.1f", number / 2.0);
     for (int index = 0; index < reads; index++) begin
-      if (read_start[index] <= last_reset_at[number]) continue;
-      if (number >= read_start[index] && number < read_start[index] + read_cycles) owner = index;
+      if (falling_half(read_start[index]) <= last_reset_at[number]) continue;
+      if (number >= falling_half(read_start[index]) && number < falling_half(read_start[index] + read_cycles))
+        owner = index;
     end
     if (owner < 0)
       for (int index = 0; index < reads; index++) begin
-        if (read_start[index] <= last_reset_at[number]) continue;
-        if (number >= read_request[index] && number < read_start[index]) owner = index;
+        if (falling_half(read_start[index]) <= last_reset_at[number]) continue;
+        if (number >= falling_half(read_request[index]) && number < falling_half(read_start[index])) owner = index;
       end
-    if (owner < 0) return $sformatf("idle at cycle %0d", number);
+    if (owner < 0) return $sformatf("idle at cycle %.1f", number / 2.0);
+    base = rising_half(read_request[owner]);
     if (signal == D_TRACE)
-      return $sformatf("read %0d (SE sampled at cycle %0d) at +%0d", owner, read_request[owner],
-                       number - read_request[owner]);
-    return $sformatf("read %0d (SE sampled at cycle %0d, start +%0d) at +%0d, seen%s, expected%s",
-                     owner, read_request[owner], read_start[owner] - read_request[owner],
-                     number - read_request[owner],
-                     transitions(signal, read_request[owner], read_start[owner] + read_cycles - 1,
-                                 read_request[owner], 1'b0),
-                     transitions(signal, read_request[owner], read_start[owner] + read_cycles - 1,
-                                 read_request[owner], 1'b1));
+      return $sformatf("read %0d (SE sampled at cycle %0d) at +%.1f", owner, read_request[owner],
+                       (number - base) / 2.0);
+    return $sformatf("read %0d (SE sampled at cycle %0d, start +%0d) at +%.1f, seen%s, expected%s",
+                     owner, read_request[owner], read_start[owner] - read_request[owner], (number - base) / 2.0,
+                     transitions(signal, base, falling_half(read_start[owner] + read_cycles) - 1, base, 1'b0),
+                     transitions(signal, base, falling_half(read_start[owner] + read_cycles) - 1, base, 1'b1));
   endfunction
 
   // Compare the trace with the reference up to a cycle already sampled
@@ -379,12 +412,13 @@ module read_sequencer_tb;
       end
   endtask
 
+  // Check through the falling edge before the present rising edge, already sampled
   task automatic check_now();
     wait_cycle(cycle + 1);
-    check_trace(cycle - 1);
+    check_trace(rising_half(cycle) - 1);
   endtask
 
-  // Read starts seen as WLEN rises over a range of cycles
+  // Read starts seen as WLEN rises over a range of half cycles
   function automatic int starts_between(input int first, input int last);
     int count;
     count = 0;
@@ -394,13 +428,15 @@ module read_sequencer_tb;
     return count;
   endfunction
 
+  // One read start from the rising edge of cycle first to the end of the read at start
   task automatic check_one_start(input string name, input int first, input int start);
     int count;
-    wait_cycle(start + read_cycles);
-    count = starts_between(first, start + read_cycles - 1);
-    if (count != 1 || trace[WLEN_TRACE][start] !== 1'b1 || trace[WLEN_TRACE][start - 1] !== 1'b0)
-      fail(name, $sformatf("%0d read starts from cycle %0d to %0d, expected one at cycle %0d",
-                           count, first, start + read_cycles - 1, start));
+    wait_cycle(start + read_cycles + 1);
+    count = starts_between(rising_half(first), falling_half(start + read_cycles) - 1);
+    if (count != 1 || trace[WLEN_TRACE][falling_half(start)] !== 1'b1 ||
+        trace[WLEN_TRACE][falling_half(start) - 1] !== 1'b0)
+      fail(name, $sformatf("%0d read starts from cycle %0d to %0d, expected one at the falling edge of cycle %0d",
+                           count, first, start + read_cycles, start));
   endtask
 
   // Levels
@@ -412,8 +448,10 @@ module read_sequencer_tb;
   // Test sequence
   int first_idle, request, start, next, seen, first_start;
   int reset_offsets [0:3];
-  int phase_cycles [0:5] = '{0, 1, 2, 3, 3, 4};
-  real phase_delays [0:5] = '{2.0, 2.0, 2.0, 0.5, 4.0, 2.0};
+  int phase_cycles [0:5];
+  // Resets fall 2 ns after a rising or a falling edge, or 0.5 ns after LATCH rises, and never
+  // at a trace sample
+  real phase_delays [0:5] = '{4.5, 4.5, 2.0, 0.5, 4.0, 4.5};
   string phase_names [0:5] = '{"in PRECHARGE", "after PRECHARGE", "while integrating",
                                "before the decisions", "with VALID high", "after WLEN falls"};
   logic [3:1] done_sequence [0:10] = '{3'b000, 3'b001, 3'b011, 3'b111, 3'b110, 3'b111, 3'b101,
@@ -421,20 +459,19 @@ module read_sequencer_tb;
   logic [3:1] one_low [0:2] = '{3'b110, 3'b101, 3'b011};
 
   initial begin
-    precharge_cycles = dut.sequencer.PRECHARGE_CYCLES;
-    hold_cycles = dut.sequencer.HOLD_CYCLES;
-    latch_cycles = dut.sequencer.LATCH_CYCLES;
-    wlen_cycles = dut.sequencer.WLEN_CYCLES;
+    hold_edge = dut.sequencer.HOLD_EDGE;
+    latch_edge = dut.sequencer.LATCH_EDGE;
+    wlen_edge = dut.sequencer.WLEN_EDGE;
     read_cycles = dut.sequencer.READ_CYCLES;
     reset_wait = dut.sequencer.RESET_WAIT;
-    $display({"read sequencer bench: PRECHARGE_CYCLES %0d HOLD_CYCLES %0d LATCH_CYCLES %0d",
-              " WLEN_CYCLES %0d READ_CYCLES %0d RESET_WAIT %0d"},
-             precharge_cycles, hold_cycles, latch_cycles, wlen_cycles, read_cycles, reset_wait);
+    $display("read sequencer bench: HOLD_EDGE %0d LATCH_EDGE %0d WLEN_EDGE %0d READ_CYCLES %0d RESET_WAIT %0d",
+             hold_edge, latch_edge, wlen_edge, read_cycles, reset_wait);
     for (int signal = 0; signal < SIGNALS; signal++) mismatch_before[signal] = 1'b0;
-    if (read_cycles < 5 || latch_cycles >= wlen_cycles) begin
+    if (read_cycles < 5 || latch_edge > wlen_edge) begin
       fail("bench setup", "the read scenarios need READ_CYCLES of 5 or more and LATCH before WLEN falls");
       finish_bench();
     end
+    phase_cycles = '{0, 1, hold_edge, latch_edge, latch_edge, wlen_edge};
 
     // Power-up reset
     $display("power-up reset");
@@ -494,7 +531,7 @@ module read_sequencer_tb;
     forced_done = 3'b111;
     force dut.DONE = forced_done;
     #(SETTLE);
-    for (int number = request + 1; number <= request + latch_cycles; number++) begin
+    for (int number = request + 1; number <= request + latch_edge; number++) begin
       wait_cycle(number);
       if (VALID !== 1'b0) fail("VALID gate", $sformatf("VALID %b with LATCH low and DONE forced to 111", VALID));
     end
@@ -514,7 +551,7 @@ module read_sequencer_tb;
       forced_done = one_low[pattern];
       force dut.DONE = forced_done;
       poll($sformatf("VALID with DONE forced to %b", one_low[pattern]), request, request, levels[pattern + 1],
-           request + read_cycles - 1, 1'b0, seen);
+           request + read_cycles, 1'b0, seen);
       #(SAMPLE_DELAY);
       forced_done = 3'b111;
       #(SETTLE);
@@ -543,20 +580,22 @@ module read_sequencer_tb;
     end
     wait_cycle(next + 1);
     check_now();
-    if (starts_between(first_start, next - 1) != 2 * $size(code_walk))
-      fail("back-to-back reads", $sformatf("%0d read starts, expected %0d", starts_between(first_start, next - 1),
+    if (starts_between(rising_half(first_start), rising_half(next)) != 2 * $size(code_walk))
+      fail("back-to-back reads", $sformatf("%0d read starts, expected %0d",
+                                           starts_between(rising_half(first_start), rising_half(next)),
                                            2 * $size(code_walk)));
 
     // SE raised during a read
     // A one-cycle SE pulse cannot rise again at the next edge, so the first rise that a
-    // read can see is at +2.
+    // read can see is at +2. The host polls the first read up to the edge that it launches
+    // the second SE after.
     $display("SE raised during a read");
     for (int offset = 2; offset < read_cycles; offset++) begin
       start = cycle + 2;
       expect_read(start, start);
       pulse_se(start, 80e3);
-      if (offset - 1 > latch_cycles)
-        poll($sformatf("read before a request at +%0d", offset), start, start, 80e3, start + offset - 1, 1'b1,
+      if (offset > latch_edge)
+        poll($sformatf("read before a request at +%0d", offset), start, start, 80e3, start + offset, 1'b1,
              seen);
       host_read($sformatf("request at +%0d of a read", offset), start + offset, start + read_cycles, 10e3);
       check_one_start($sformatf("request at +%0d of a read", offset), start + 1, start + read_cycles);
@@ -571,12 +610,14 @@ module read_sequencer_tb;
     pulse_se(start + 2, 40e3);
     pulse_se(start + read_cycles - 1, 80e3);
     poll("two requests during a read", start + read_cycles - 1, start + read_cycles, 80e3,
-         start + 2 * read_cycles - 1, 1'b1, seen);
+         start + 2 * read_cycles, 1'b1, seen);
     check_one_start("two requests during a read", start + 1, start + read_cycles);
     wait_cycle(cycle + 3);
     check_now();
 
     // SE raised during the reset wait
+    // Rising edges are counted from the release, and the last request, after rising edge
+    // RESET_WAIT + 1, is the read bench's first read.
     $display("SE raised during the reset wait");
     reset_offsets = '{1, reset_wait / 2, reset_wait - 1, reset_wait};
     foreach (reset_offsets[step]) begin
@@ -603,23 +644,27 @@ module read_sequencer_tb;
       wait_cycle(cycle + 2);
       release_reset("release before a request in the wait", first_idle);
       request = first_idle - reset_wait + reset_offsets[step];
-      host_read($sformatf("request at wait cycle %0d of %0d", reset_offsets[step] + 2, reset_wait + 2),
-                request, first_idle, levels[step]);
-      check_one_start($sformatf("request at wait cycle %0d", reset_offsets[step] + 2), first_idle - reset_wait,
-                      first_idle);
+      host_read($sformatf("request after rising edge %0d of %0d after release", reset_offsets[step] + 1,
+                          reset_wait + 1), request, first_idle, levels[step]);
+      check_one_start($sformatf("request after rising edge %0d after release", reset_offsets[step] + 1),
+                      first_idle - reset_wait, first_idle);
       wait_cycle(cycle + 2);
     end
     check_now();
 
     // Reset in the middle of a read
+    // A reset in PRECHARGE comes before SE falls, so the pulse runs beside it.
     $display("reset in the middle of a read");
     foreach (phase_cycles[phase]) begin
       start = cycle + 2;
       expect_read(start, start);
-      pulse_se(start, levels[phase % 4]);
-      wait_cycle(start + phase_cycles[phase]);
-      wait_until(edge_time(start + phase_cycles[phase]) + phase_delays[phase]);
-      assert_reset($sformatf("reset %s", phase_names[phase]));
+      fork
+        pulse_se(start, levels[phase % 4]);
+        begin
+          wait_until(edge_time(start + phase_cycles[phase]) + phase_delays[phase]);
+          assert_reset($sformatf("reset %s", phase_names[phase]));
+        end
+      join
       wait_cycle(cycle + 3);
       release_reset($sformatf("release after a reset %s", phase_names[phase]), first_idle);
       host_read($sformatf("first read after a reset %s", phase_names[phase]), first_idle, first_idle,
@@ -632,7 +677,7 @@ module read_sequencer_tb;
     if (starts_between(1, checked_through) != reads)
       fail("read count", $sformatf("%0d read starts in the whole run, expected %0d",
                                    starts_between(1, checked_through), reads));
-    $display("%0d reads, %0d resets, %0d cycles checked", reads, resets, checked_through + 1);
+    $display("%0d reads, %0d resets, %0d half cycles checked", reads, resets, checked_through + 1);
     finish_bench();
   end
 

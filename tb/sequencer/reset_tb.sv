@@ -203,7 +203,7 @@ module reset_tb;
 
     // Reset shorter than a cycle, while integrating
     pulse_se(40e3);
-    wait_cycle(cycle + 1);
+    wait_cycle(cycle + 2);
     #2.0;
     assert_reset("in a reset of 1 ns");
     #1.0;

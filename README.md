@@ -86,6 +86,9 @@ You need the machine's ngspice, xschem, Magic, Netgen, KLayout, Yosys with read_
 | `make test` | Runs the pytest tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make thresholds` | Runs the offset search at the 7.5 and 15 uA thresholds on 30 fixed-seed samples at tt |
 | `make offset-corners` | Runs the offset search at 3.75 uA on 30 fixed-seed samples at ss_cold and at sf_hot |
+| `make offset-breakdown` | Runs the offset search (after 9 kOhm only) on 12 samples at tt with the kit's mismatch on one block at a time, and prints each block's sigma |
+| `make signal-share` | Runs the read core at the five corners as it reads and with the mirrors settled 25 ns longer, and prints G and s |
+| `make mirror-drive-study` | Runs the study of the passive mirror against a follower-driven gate line at tt, ss_cold and sf_hot |
 | `make crossed` | Runs each block's own bench once at the crossed corners of benches/crossed/crossed_corners.toml |
 | `make model` | Runs the model bench at tt: block runs, the model in Icarus and a short transistor read |
 | `make error-rate` | Runs the model's code error rate over cell spreads at tt |
@@ -94,7 +97,7 @@ You need the machine's ngspice, xschem, Magic, Netgen, KLayout, Yosys with read_
 | `make plots` | Draws the datasheet's plots into doc/ from a `make test` run and a `make error-rate` run |
 | `make doc/core_layout.png` | Draws the picture of the drawn cells below |
 
-`.ci/run` installs what it needs and runs `make test` from a clean build. `make thresholds`, `make offset-corners`, `make crossed` and `make error-rate` lie outside CI, because they take longer than CI allows; their last results are recorded above. The model, sequencer and flow targets run benches that CI also runs.
+`.ci/run` installs what it needs and runs `make test` from a clean build. `make thresholds`, `make offset-corners`, `make offset-breakdown`, `make signal-share`, `make mirror-drive-study`, `make crossed` and `make error-rate` lie outside CI, because they take longer than CI allows; their last results are recorded above. The model, sequencer and flow targets run benches that CI also runs.
 
 The datasheet, doc/datasheet.md, gives the ports, the read timing and the electrical characteristics over the corners, with its plots.
 
@@ -102,19 +105,22 @@ The datasheet, doc/datasheet.md, gives the ports, the read timing and the electr
 
 | Bench | File | What it does |
 |---|---|---|
-| read | benches/read.sp | 16 reads of the column every 30 ns, levels at -10, 0 and +10 % and four repeats, the first at the end of the reset wait, with LATCH to VALID of every read |
+| read | benches/read.sp | 16 reads of the column every 30 ns, levels at -10, 0 and +10 % and four repeats, the first at the end of the reset wait. Each comparator flips next to its threshold both ways, 44 kOhm follows 9 kOhm and 72 kOhm follows 88 kOhm. It prints LATCH to VALID of every read and the largest \|V(BL) - 0.2 V\| from HOLD falling to LATCH rising |
 | ripple | benches/ripple.sp | The read bench with a 100 mVpp 50 MHz square (200 ps edges) on the supply through 5 Ohm, at four phases. Each read next to a threshold meets one ripple edge 0 to 1.4 ns after the CLK edge that raises LATCH, in 0.2 ns steps, rotated by the phase (benches/ripple_pwl.inc, written by scripts/ripple_pwl.py) |
-| idd | benches/idd.sp | 14 reads of a 10 kOhm cell at 20 MHz; average supply current over reads 11 to 14, once the biases have settled from reset, with reads 2 to 4 and the drift of VBN and VBP printed beside it, and the sequencer's share from a twin sequencer driven alike |
+| idd | benches/idd.sp | 14 reads of a 10 kOhm cell at 20 MHz from the first after the reset wait; average supply current over reads 2 to 4 and over reads 11 to 14, both judged, with read 1, the drift of VBN and VBP, and the sequencer's share from a twin sequencer driven alike |
 | loop | benches/loop.py | Each clamp loop broken for AC at the OTA's inverting input, phase margin and load-mirror pole |
-| offset | benches/offset.sp | Trip point of comparator 3 on the read core, by a secant step on A - B at LATCH and bisection on the decision to a bracket of at most 0.02 uA, using every read |
+| offset | benches/offset.sp | Trip point of comparator 3 on the read core, searched once with a 9 kOhm read before each search read and once with an 88 kOhm read, each to a bracket of at most 0.02 uA (benches/offset_search.inc, rows in benches/search_rows.inc). The figure is the mean of the two searches, the history row their difference. The first read after reset steers the search and its shift is printed, with the read's gain G |
 | noise | benches/noise.sp | Data and reference paths at the 3.75 uA threshold, difference current noise from .noise over 1 kHz to 125 MHz |
 | comparator | benches/comparator.sp | The comparator with its 3.75 uA capacitor array at the supply less 50 mV: 12 cases of B from 0.1 to 0.45 V and A 5 mV above or below, or at 0 V or VDD |
-| mirror | benches/mirror.sp | The column mirror settling from a 3.75 uA pre-bias to a 2.78 uA read |
+| mirror | benches/mirror.sp | Two column mirrors driven through their clamps and columns (48 and 53.3 kOhm) in one read after a pause; signal share s of the integration window |
 | capacitors | benches/capacitors.sp | Node capacitance of the three capacitor arrays, and B and the spares against A |
 | model | model/model_bench.py | Block runs at the corner (clamp level and column current at seven cells, mirror gain, pre-bias and settling at seven cells with the clamps driving the diodes, each comparator's node capacitance, offset and decision time, the synthesised sequencer's delays), the model with those parameters in Icarus, and one transistor read of each level; prints the model against the transistors for every level |
 | sequencer | tb/sequencer/run_sequencer.py | The sequencer's self-checking bench around the model (tb/sequencer/read_sequencer_tb.sv) and its reset test (tb/sequencer/reset_tb.sv) in Icarus |
 | flow | flow/run_flow.py | The stock OpenROAD flow on the sequencer (flow/config.mk, flow/constraint.sdc), timed with one Liberty corner at a time |
 | error_rate | model/model_bench.py --error-rate | The block runs, then 20000 model reads of each level for each cell spread (model/error_rate.py), in benches/model_runs.toml |
+| signal | benches/signal_share.sp | The read core reading 50 and 57 kOhm in turn every 30 ns, then with HOLD, LATCH and the WLEN fall 25 ns later; G of each and s, in benches/signal_runs.toml |
+| drive | benches/studies/mirror_drive.sp | Study: the drawn mirror against a mirror whose copy gate line a follower drives, in benches/studies/mirror_drive.toml |
+| breakdown | scripts/offset_breakdown.py | Copies of the netlists in build/breakdown with mm_ok = 0 on every instance outside one block, and the offset bench on each |
 
 The array model (benches/array.spice) is the bench's: cells of a temperature-independent resistor behind an sg13_lv_nmos select device, the data column, the reference columns and word-line drivers of kit gates. The offset searches drive the read core's controls from sources at the sequencer's instants (benches/dut_read_core.inc); the other transient benches run the whole read path (benches/dut_read_path.inc).
 
@@ -157,7 +163,7 @@ The picture is made by `make doc/core_layout.png` (layout/plot_core.py) from the
 
 | Configuration | Cells | Row |
 |---|---|---|
-| signoff/column_mirror.toml | column_mirror | settling of a copy when HOLD falls; a planted layout fault (a mirror unit wired to the wrong output) must fail LVS |
+| signoff/column_mirror.toml | column_mirror | signal share s of a read after a pause; a planted layout fault (a mirror unit wired to the wrong output) must fail LVS |
 | signoff/current_comparator.toml | current_comparator | decision time and correct decisions of the comparator bench |
 | signoff/integrating_capacitors.toml | the three arrays | node B against node A |
 
@@ -174,9 +180,9 @@ In signoff/nukta_sense.toml these cells are simulated from their extracted layou
 | IBIAS | input | 10 uA drawn out of the pin |
 | CLK | input | 200 MHz sequencer clock |
 | RST_N | input | reset, active low; low also powers the clamps down |
-| SE | input | sense enable, synchronous; a read starts at the first CLK edge that samples SE high after it was low |
+| SE | input | sense enable, synchronous; a read starts at the first falling CLK edge that samples SE high after it was low |
 | WLEN | output | word-line enable to the array's row and reference-row drivers |
 | D[1:0] | output | code, D = T1 + T2 + T3 |
 | VALID | output | high once all three comparators have decided |
 
-A read runs for 6 CLK cycles from the edge that registers SE, so reads may follow each other every 30 ns. WLEN and PRECHARGE rise at that edge, PRECHARGE falls one cycle later, HOLD falls after two and LATCH rises after three, and WLEN falls and HOLD rises after four. VALID falls after the edge that registers SE, so you must ignore VALID and D at the first CLK edge after you raise SE. After RST_N rises the sequencer waits 20 cycles (RESET_WAIT) for the clamps to settle, and a read requested during the wait starts at the 22nd edge after reset release. An SE rise sampled by the first two edges after the release is not seen, because the reset synchroniser still holds the sequencer in reset then.
+A read runs for 6 CLK cycles from the falling CLK edge that registers SE, so reads may follow each other every 30 ns. WLEN and PRECHARGE rise at that falling edge, LATCH falls at the next rising edge, PRECHARGE falls at the next falling edge, HOLD falls at the third rising edge and LATCH rises at the fourth, WLEN falls at the fifth falling edge and HOLD rises at the rising edge after it. SE must be stable 0.68 ns before the falling edge at the slow corner; a host register that launches it from the rising edge (0.3 ns in the benches) meets that. VALID falls after the first rising edge after the falling edge that registers SE, so you must ignore VALID and D at the first rising CLK edge after you raise SE. After RST_N rises the sequencer waits 20 cycles (RESET_WAIT) for the clamps to settle, and a read requested during the wait starts at the falling edge after the 21st rising edge after reset release. An SE rise is seen from the falling edge after the second rising edge after the release on, because the reset synchroniser holds the sequencer in reset until then.

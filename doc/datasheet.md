@@ -40,7 +40,7 @@ The thresholds lie at 15, 7.5 and 3.75 uA. The 3.75 uA threshold has the least m
 | IBIAS | input | 10 uA drawn out of the pin |
 | CLK | input | 200 MHz sequencer clock |
 | RST_N | input | reset, active low; low also powers the clamps down |
-| SE | input | sense enable, synchronous; one read per rising edge |
+| SE | input | sense enable, synchronous; one read per rise, registered on the falling CLK edge |
 | WLEN | output | word-line enable to the array's row and reference-row drivers |
 | D[1:0] | output | code |
 | VALID | output | high once all three comparators have decided |
@@ -63,14 +63,18 @@ The sheet's corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs),
 | Time from SE (ns) | Event |
 |---|---|
 | 0 | You raise SE, 0.3 ns after a rising CLK edge |
-| 4.7 | The next edge registers SE. WLEN and PRECHARGE rise, HOLD holds the nodes, LATCH falls and VALID falls |
-| 9.7 | PRECHARGE falls and the mirrors settle on their cell currents |
+| 2.2 | The falling edge registers SE. WLEN and PRECHARGE rise: the word lines turn on and the four mirror gates are tied to VMIR |
+| 4.7 | LATCH falls and VALID falls. HOLD keeps the nodes at VSS |
+| 7.2 | PRECHARGE falls and the mirrors settle on their cell currents |
 | 14.7 | HOLD falls and the nodes integrate |
 | 19.7 | LATCH rises and the comparators decide |
 | 21.5 to 23.8 | VALID rises with D valid (access time below) |
-| 24.7 | WLEN falls. D and VALID hold until the next read |
+| 27.2 | WLEN falls. D and VALID hold until the next read |
+| 29.7 | HOLD rises and clears the nodes |
 
-You may raise SE every 30 ns (6 cycles). Ignore VALID and D at the first CLK edge after you raise SE, and take D at the first later edge that samples VALID high. After RST_N rises, the sequencer waits 20 cycles for the clamps to settle; a read that you request during the wait starts at the 22nd edge after the release. An SE rise that the first two edges after the release sample is not seen, because the reset synchroniser still holds the sequencer in reset then. An SE rise that arrives while a read runs is held and starts the next read at the first idle edge.
+Each control is a flip-flop's output: WLEN and PRECHARGE from falling-edge flip-flops, HOLD and LATCH from rising-edge ones. At tt they follow their CLK edge by 0.45 ns (WLEN), 0.48 ns (PRECHARGE), 0.31 ns (HOLD) and 0.29 ns (LATCH), from the model bench's run of the synthesised sequencer.
+
+You may raise SE every 30 ns (6 cycles). SE must be stable 0.68 ns before the falling CLK edge at the slow corner, which a host register launching it from the rising edge meets. Ignore VALID and D at the first rising CLK edge after you raise SE, and take D at the first later edge that samples VALID high. After RST_N rises, the sequencer waits 20 cycles for the clamps to settle; a read that you request during the wait starts at the falling edge after the 21st rising edge after the release. An SE rise is seen from the falling edge after the second rising edge after the release on, because the reset synchroniser holds the sequencer in reset until then. An SE rise that arrives while a read runs is held and starts the next read at the first idle falling edge.
 
 ## Electrical characteristics
 

@@ -190,3 +190,45 @@ Runs of `signoff sim signoff/nukta_sense.toml model --corner tt` on the working 
 | Model reads started one edge late, 19.0 ns from SE to VALID. | The bench clock rose first at 5 ns, not at 2.5 ns as in the transistor benches. | The clock rises at 2.5 ns, then toggles every half period. |
 | The model printed each read's A - B from the read before. | The bench sampled the nodes in the same time step as the model's LATCH block wrote them. | The bench samples them 1 ps after LATCH rises. |
 | A comparator's decision delay could take the difference of the read before. | The decisions and the integration ran in separate blocks on the same LATCH edge, in an undefined order. | One block integrates, then forks the three decisions with their differences (d289c74). |
+
+## Mirror release, control timing and signal share
+
+These runs used `signoff sim` on the working tree of the change that releases the mirrors earlier, with the drawn cells extracted. G is the read's gain d(A3 - B3)/dI_cell at the 3.75 uA threshold. s is the share of the settled signal that reaches the integrating nodes: in `make signal-share` the read core's G as it runs over G with 25 ns more settling, reading 50 and 57 kOhm in turn every 30 ns; in the mirror bench (signoff/column_mirror.toml) the copy charge difference of a 48 and a 53.3 kOhm column over its settled value, in one read after 600 ns idle. The offset bench without mismatch gives G from the reads of its two searches, each read following a 9 or an 88 kOhm read.
+
+### Release instant and control timing
+
+The flow's limit is no negative slack at the slow and fast Liberty corners, with every analog control switching within 1 ns of its CLK edge (flow/constraint.sdc). The supply current is the idd bench at tt over reads 2 to 4 and 11 to 14.
+
+| Attempt | Mirrors released | Flow setup slack, slow | G at tt, offset bench | Supply current | Kept or rejected |
+|---|---|---|---|---|---|
+| SE on the rising edge, PRECHARGE from 4.7 to 9.7 ns | 9.7 ns after SE | +0.042 ns | 20.7 mV/uA (design review R17) | 363.3 and 350.8 uA | starting point |
+| SE on the falling edge, PRECHARGE from 2.2 to 4.7 ns, WLEN, PRECHARGE and LATCH each a gate of a falling-edge and a rising-edge flip-flop, 15 flip-flops | 4.7 ns | -0.129 ns (WLEN) | 37.1 mV/uA | 388.0 and 375.4 uA, sequencer 85.0 uA | rejected: flow |
+| The same with LATCH back on the rising edge, 13 flip-flops, larger clock buffers and unbuffered output ports | 4.7 ns | -0.119 ns (PRECHARGE rising: clock 0.314, flip-flop 0.320, gate 0.198 and buffer 0.184 ns against 0.9 ns) | | 379.6 and 367.0 uA, sequencer 75.7 uA | rejected: flow |
+| Every control from one flip-flop: PRECHARGE from 2.2 to 7.2 ns, WLEN from 2.2 to 22.2 ns | 7.2 ns | +0.047 ns | 23.9 mV/uA, against at least 25 | 365.6 and 353.3 uA | rejected: G |
+| PRECHARGE from 2.2 to 7.2 ns, WLEN from 2.2 to 24.7 ns (read core with source controls only; WLEN then needs a gate) | 7.2 ns | | 31.5 mV/uA | | not buildable within the budget |
+| PRECHARGE from 2.2 to 7.2 ns, WLEN from 2.2 to 27.2 ns | 7.2 ns | +0.040 ns | 36.1 mV/uA (sf_hot 33.0) | 382.7 and 370.1 uA, sequencer 70.0 uA | kept |
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A half-cycle PRECHARGE, from the falling edge that registers SE to the next rising edge, missed the 1 ns control budget at the slow Liberty corner by 0.119 ns in the routed flow. | An output that moves on both CLK edges needs a gate of two flip-flops, and the clock tree, the falling edge's clock inverter, the flip-flop, the gate and the output buffer together take 1.02 ns. The stock clock tree always built a root and two leaf buffers for 13 sinks. | PRECHARGE is one falling-edge flip-flop and lasts a full cycle, so the mirrors are released at 7.2 ns rather than 4.7 ns. The budget was kept. |
+| With WLEN ending at 22.2 ns the offset bench's G at tt fell to 23.9 mV/uA, after a 9 kOhm read to about 19 mV/uA. | Over the longer pause between word lines the clamps and the mirror gates drift further from their read levels, so the next read settles less in its 7.5 ns. | WLEN ends at 27.2 ns: G is 36.1 mV/uA at tt. The word lines are on 25 ns a read instead of 20 ns, which costs about 17 uA of supply current at 20 MHz. |
+| The supply current over reads 11 to 14 rose from 350.8 to 370.1 uA, and over reads 2 to 4 from 363.3 to 382.7 uA. | Longer word lines (about 17 uA) and the falling-edge stage of the sequencer with its clock inverter (2.3 uA). | Open: listed in signoff/pending with the start-up of the biases, which the next step of the plan of work takes on. |
+
+### Signal share and an active drive of the gate lines
+
+`make signal-share` (reads 30 ns apart, extracted cells, the kept schedule) gives s = 0.691, 0.743, 0.658, 0.631 and 0.722 and G = 32.1, 34.1, 31.0, 29.0 and 33.8 mV/uA at tt, ss_cold, ff_hot, sf_hot and fs_cold. The mirror bench, a read after a pause, gives s = 0.564, 0.684, 0.474, 0.425 and 0.668 at the same corners, and misses 0.55 at ff_hot and sf_hot.
+
+`make mirror-drive-study` (benches/studies/mirror_drive.sp) reads a 48 and a 53.3 kOhm column side by side through the drawn mirror and through a buffered mirror, once after 300 ns idle, with the kept schedule. In the buffered mirror the diode keeps its two units on DRAIN and a PMOS-input follower, its tail on VBP, drives the six copy units' gate line from DRAIN. The loop figure is the follower's own, broken at its inverting input for AC at the read's operating point.
+
+| Attempt | Current per line | s at tt | s at ss_cold | s at sf_hot | Follower phase margin | Kept or rejected |
+|---|---|---|---|---|---|---|
+| Drawn passive mirror, released at 7.2 ns | none | 0.556 | 0.678 | 0.406 | | kept |
+| Follower with a 4u tail | 4.6 to 4.9 uA | 0.420 | 0.582 | 0.260 | 87.1 to 87.5 deg | rejected: less than passive |
+| Follower with an 8u tail | 6.1 to 7.5 uA | 0.195 | 0.715 | 0.373 | 87.1 to 87.5 deg | rejected |
+| Follower with a 16u tail | 10.6 to 11.2 uA | 0.711 | 0.874 | 0.468 | 87.5 to 87.8 deg | rejected: 43 to 45 uA for four lines |
+| Passive mirror with VMIR held at 0.65 V by a bench source (a bound, not a design) | | | | 0.514 | | shows where the loss lies |
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The buffered mirror settles more slowly than the passive one at the small tails, and its 8u tail gave s = 0.195 at tt. | Between reads the diode gates sit about 0.31 V below VDD, where the PMOS input pair is nearly cut off: its tail carries 0.87 uA instead of 7 uA, and the follower must start up in every read. Its offset also lands straight on the copies' gates, about 1.1 mV per input device, some 1.4 % of the copy current at the mirror's gm/Id against 0.72 % for a mirror device. | Rejected. Four lines at the 16u tail would cost 43 to 45 uA against a supply current already above 360 uA, and the follower does not reach s = 0.55 at sf_hot either. |
+| A read after a pause reaches only s = 0.425 at sf_hot and 0.474 at ff_hot (mirror bench). | With the word lines off the diodes idle about 0.19 V above VMIR, and the precharge shares their charge with VMIR, which rises by 110 to 150 mV at sf_hot, so the mirrors start far from their read level. Held at 0.65 V, VMIR gives 0.514 in the study. | Open: listed in signoff/pending. A VMIR that the mirror gates do not move is the next step of the plan of work. Reads 30 ns apart meet s at every corner. |
