@@ -5,9 +5,9 @@
 vsupply supply 0 {vdd}
 
 * Row 1 holds the 10 kOhm cell and is read every 50 ns
-* The row holds from the first read after the reset wait, while the biases still settle
-* from reset. Both the average over reads 2 to 4 and that over reads 11 to 14 are printed as
-* idd_ua, so each is judged, and under names of their own, with read 1 alone beside them.
+* The supply row is judged from the first read after the reset wait, while the biases still
+* settle from reset. The averages over reads 2 to 4 and over reads 11 to 14 are both printed
+* as idd_ua, so each is judged, and under names of their own, with read 1 alone beside them.
 .param r1=10k reads=14 tread=50n
 .include single_row.inc
 .include fixture.inc

@@ -4,10 +4,12 @@
 vsupply supply 0 {vdd}
 
 * Search
-* At most eight reads in each search; searches=1 keeps only the search after 9 kOhm.
+* At most twelve reads in each search; searches=1 keeps only the search after 9 kOhm.
+* A search whose bracket ends at a read made while the biases still settle from reset
+* reads that end again, and may need the reads beyond eight when it disagrees.
 * gain_prior steers the search until its reads give G, in mV/uA: 34 at 3.75 uA at tt, and
 * inversely with the threshold, as the node capacitance grows with it.
-.param r1=26.7k searches=2 search_reads=8 gain_prior=17 tread=30n
+.param r1=26.7k searches=2 search_reads=12 gain_prior=17 tread=30n
 .param reads={2 + 2*searches*search_reads}
 .include search_rows.inc
 .include fixture.inc

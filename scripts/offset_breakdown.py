@@ -139,8 +139,6 @@ def write_block(block, folder, sources, pdk_root, samples, bench):
     (folder / "array.spice").write_text(array + "\n" + driver_without_mismatch(pdk_root))
 
     # Deck with one search, after 9 kOhm
-    # Its reads come twice as often, while the biases still settle from reset, so it is
-    # given ten reads rather than eight.
     deck = (bench / "offset.sp").read_text()
     pieces = os.path.relpath(bench, folder)
     replacements = [
@@ -149,7 +147,7 @@ def write_block(block, folder, sources, pdk_root, samples, bench):
         (".include fixture.inc", f".include {pieces}/fixture.inc"),
         (".include dut_read_core.inc", f".include {pieces}/dut_read_core.inc"),
         (".include offset_search.inc", f".include {pieces}/offset_search.inc"),
-        (" searches=2 search_reads=8 ", " searches=1 search_reads=10 "),
+        (" searches=2 search_reads=12 ", " searches=1 search_reads=12 "),
     ]
     for old, new in replacements:
         if deck.count(old) != 1:

@@ -107,7 +107,7 @@ def test_block_copies(tmp_path, block, select_switched):
     driver = array[array.index(f".subckt {breakdown.QUIET_DRIVER}"):]
     assert driver.count("mm_ok=0") == 6
     deck = (folder / "offset.sp").read_text()
-    assert " searches=1 search_reads=10 " in deck
+    assert " searches=1 search_reads=12 " in deck
     assert deck.count(".include ../bench/offset_search.inc") == 1
     assert ".include ../bench/read_core.spice" in deck
     text = config.read_text()
