@@ -189,10 +189,11 @@ covers it. Where the fix is planned for a later step of the plan of work in the 
      - The offset search dropped samples whose first read disagreed with a later read, or whose
        search found no trip within 12 reads, which biased the statistic.
      - serious
-     - The first read after reset steers the search and its shift is printed, a decision that
-       contradicts another is bisected rather than dropped, and both searches bracket within a
-       fixed count of reads.
-     - offset bench, 30 of 30 samples; the search's tests on a stand-in with known trips
+     - The first read after reset steers the search and its shift is printed. Each search
+       rereads the end of its bracket, drops an end that a later read contradicts and reads on,
+       within twelve reads a search.
+     - offset bench, 30 of 30 samples on 80f1e53; the search's tests on a stand-in with known
+       trips
    * - R21
      - The bleed and refill stacks load VBN and VBP so that they settle in 120 to 160 ns against
        a 100 ns RESET_WAIT, the first read's signal is 30 % low, and reads 2 to 4 drew 363.3 uA.

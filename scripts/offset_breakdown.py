@@ -237,8 +237,8 @@ def main():
         if not args.schematic and not args.report_only:
             extracted = build / "extracted"
             print(f"extracting {', '.join(DRAWN)} into {extracted}", flush=True)
-            result = subprocess.run(["signoff", "extract", CONFIG, *DRAWN, "--to", str(extracted),
-                                     "--out", str(runs / "extract")], cwd=ROOT)
+            result = subprocess.run(["signoff", "extract", CONFIG, *DRAWN, "-j", str(args.jobs), "--to",
+                                     str(extracted), "--out", str(runs / "extract")], cwd=ROOT)
             if result.returncode != 0:
                 raise BreakdownError("signoff extract failed")
             sources.update({cell: extracted / f"{cell}.spice" for cell in DRAWN})

@@ -21,44 +21,48 @@ nukta-sense is the read path of a two-bit-per-cell resistive trim memory on IHP 
 
 ## Results
 
-The figures below come from the CI run on commit e613a06 (`.ci/run` on a clean clone with an empty HOME, 2026-12-20), with the column mirror, the comparator and the capacitor arrays simulated from their extracted layouts and the other blocks from their schematics. The worst corner is the one that gave the figure shown.
+The figures below come from the CI run on commit 760acf8 (`.ci/run` on a clean clone with an empty HOME, 2026-12-20, 48 min 21 s on 8 cores), with the column mirror, the comparator and the capacitor arrays simulated from their extracted layouts and the other blocks from their schematics. The offset rows come from the offset bench on commit 80f1e53, which gives each search twelve reads in place of eight (in the 760acf8 run, sample 5 gave no figure); the other rows do not depend on that change. The worst corner is the one that gave the figure shown.
 
 | Row | Limit | Figure | Worst corner | Source | Status |
 |---|---|---|---|---|---|
 | read_codes_tt | 16 reads | 16 | tt | extracted cells, CI | met |
 | read_codes | 16 reads | 16 at every corner | all | extracted cells, CI | met |
 | ripple_codes | 16 reads | 16 in all 20 runs (5 corners, 4 phases) | all | extracted cells, CI | met |
-| bitline_error | 30 mV | 18.83 mV | sf_hot | extracted cells, CI | met |
-| access_time | 25 ns | 23.76 ns | ss_cold | extracted cells, CI | met |
-| offset_3u75 | -0.4 to 0.4 uA, mean +/- 3 sigma | mean -0.292 uA, sigma 0.161 uA over 28 of 30 samples, so -0.78 to +0.19 uA | tt | extracted cells, CI | not measured by signoff (2 samples without a figure), not met, pending |
-| offset_3u75_stretch | -0.25 to 0.25 uA | as above | tt | extracted cells, CI | not measured by signoff, not met (stretch) |
-| supply_current | 360 uA | 350.83 uA over reads 11 to 14 (363.3 uA over reads 2 to 4, while the biases settle from reset) | tt | extracted cells, CI | met |
+| bitline_error | 30 mV | 10.49 mV | sf_hot | extracted cells, CI | met |
+| access_time | 25 ns | 23.72 ns | ss_cold | extracted cells, CI | met |
+| offset_3u75 | -0.4 to 0.4 uA, mean +/- 3 sigma | mean -0.028 uA, sigma 0.158 uA over 30 of 30 samples, so -0.50 to +0.45 uA | tt | extracted cells, 80f1e53 | not met, pending |
+| offset_3u75_stretch | -0.25 to 0.25 uA | as above | tt | extracted cells, 80f1e53 | not met (stretch) |
+| supply_current | 360 uA | 382.72 uA over reads 2 to 4, 370.06 uA over reads 11 to 14 | tt | extracted cells, CI | not met, pending |
 | clamp_stability | 45 deg | 51.48 deg | ff_hot | schematic clamps and bias_gen, extracted mirrors, CI | met |
-| model_agreement | 15 % | 1.21 % (worst level, access time) | tt | model against extracted cells, CI | met |
+| model_agreement | 15 % | 1.23 % (worst level, access time) | tt | model against extracted cells, CI | met |
 | sequencer_bench | 0 failures | 0 | tt | Icarus, CI | met |
 | sequencer_reset | 0 outputs | 0 | tt | Icarus, CI | met |
 | flow_routing | 0 violations | 0 | tt | flow, CI | met |
-| flow_setup | 0 ns | 0.042 ns | slow Liberty corner | flow, CI | met |
-| flow_hold | 0 ns | 0.140 ns | fast Liberty corner | flow, CI | met |
+| flow_setup | 0 ns | 0.040 ns | slow Liberty corner | flow, CI | met |
+| flow_hold | 0 ns | 0.127 ns | fast Liberty corner | flow, CI | met |
 
-The project's own rows in signoff/nukta_sense.toml gave these figures in the same run:
+The project's own rows in signoff/nukta_sense.toml gave these figures in the same runs:
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| latch_to_valid | 2.8 ns | 3.50 ns at ss_cold | extracted cells, CI | not met, pending |
+| latch_to_valid | 2.8 ns | 3.46 ns at ss_cold | extracted cells, CI | not met, pending |
+| bitline_window | 30 mV, \|V(BL) - 0.2 V\| from HOLD falling to LATCH rising | 24.36 mV at sf_hot (7.5 to 11.7 mV at the other corners) | extracted cells, CI | met |
+| signal_gain | at least 25 mV/uA, G without mismatch | 30.16 mV/uA at fs_cold, 36.08 mV/uA at tt | extracted cells, CI | met |
+| offset_history | 0.03 uA on every sample, trip after 9 kOhm less trip after 88 kOhm | 0.55 to 0.61 uA over the 30 samples | extracted cells, 80f1e53 | not met, pending |
+| offset_history_corners | 0.03 uA without mismatch at every corner | 0.20 uA at ss_cold to 0.75 uA at ff_hot | extracted cells, CI | not met, pending |
 | read_noise | 30 nA | 21.3 nA at ff_hot | schematic clamps and bias_gen, extracted mirrors, CI | met |
-| model_latch_valid | 0.3 ns, model against transistors | 0.19 ns | model against extracted cells, CI | met |
-| model_difference | 20 %, A - B at LATCH of the comparators next to each level | 11.6 % | model against extracted cells, CI | met |
+| model_latch_valid | 0.3 ns, model against transistors | 0.199 ns | model against extracted cells, CI | met |
+| model_difference | 20 %, A - B at LATCH of the comparators next to each level | 12.4 % | model against extracted cells, CI | met |
 | model_codes | 12 reads | 12 | model, CI | met |
-| model_margin | 10 mV | 18.7 mV (comparator 3 reading 44 kOhm) | model, CI | met |
+| model_margin | 10 mV | 23.3 mV | model, CI | met |
 
-Two samples of the offset search gave no figure in that run, so signoff reports the row as not measured: in sample 14 the first read after reset decided otherwise than read 5 at the same cell, and sample 27 found no trip point within its 12 reads. The mean and sigma shown are over the other 28. read_noise is the difference current noise of one threshold from .noise, which you can set against the 0.133 uA sigma that the offset budget leaves for noise.
+The offset bench searches the trip point of comparator 3 twice in each sample, once with a 9 kOhm read before every search read and once with an 88 kOhm read, and its figure is their mean. Every sample gave a figure. The first read after reset steers the search, and its A - B reads 0.15 to 0.27 uA of cell current high against the later reads' lines. G over the samples is 28.7 to 37.0 mV/uA. read_noise is the difference current noise of one threshold from .noise, which you can set against the 0.133 uA sigma that the offset budget leaves for noise.
 
 The cell configurations gave these figures in the same CI run:
 
 | Configuration | Row | Limit | Figure | Status |
 |---|---|---|---|---|
-| column_mirror | settling of a copy | +/-30 % | -11.49 % worst | SIGNOFF PASS |
+| column_mirror | signal share s of a read after a pause | at least 0.55 | 0.425 at sf_hot, 0.474 at ff_hot, 0.564 to 0.684 at the other corners | SIGNOFF OPEN, pending |
 | integrating_capacitors | B against A, each array | 0.1 % | 0.0016 % worst | SIGNOFF PASS |
 | current_comparator | decision time, LATCH to DONE | 2.0 ns | 3.93 ns at ss_cold, 2.18 ns at tt | SIGNOFF OPEN, pending |
 | current_comparator | wrong decisions | 0 | 0 at every corner | met |
@@ -67,13 +71,16 @@ The runs outside CI gave these figures, all with the drawn cells extracted:
 
 | Run | Commit | Result |
 |---|---|---|
-| `make thresholds`, 7.5 uA | 5eaa512 | 22 of 30 samples, mean -0.207 uA, sigma 0.251 uA, so -0.96 to +0.55 uA at 3 sigma. 5 found no trip point within 12 reads, and in 3 the first read after reset decided otherwise than a later read of the same cell |
-| `make thresholds`, 15 uA | 5eaa512 | 20 of 30 samples, mean -0.093 uA, sigma 0.247 uA, so -0.83 to +0.65 uA at 3 sigma. 8 found no trip point within 12 reads, and in 2 the first read after reset decided otherwise |
-| `make offset-corners`, 3.75 uA | 2a92588 | ss_cold 29 of 30, mean -0.213 uA, sigma 0.142 uA; sf_hot 25 of 30, mean -0.274 uA, sigma 0.181 uA |
+| `make signal-share` | 760acf8 | s = 0.691, 0.743, 0.658, 0.631 and 0.722 and G = 32.1, 34.1, 31.0, 29.0 and 33.8 mV/uA at tt, ss_cold, ff_hot, sf_hot and fs_cold, for reads 30 ns apart |
+| `make mirror-drive-study` | 760acf8 | a follower on each mirror's copy gate line reaches s = 0.71 at tt for 11 uA a line, and 0.47 at sf_hot; not taken (doc/failures.md) |
+| `make offset-breakdown` | 80f1e53 | 12 samples a block at tt, one search after 9 kOhm, the kit's mismatch on that block alone: sigma 0.100 uA (2.67 % of 3.75 uA) for the four mirrors, 0.089 uA (2.37 %) the four clamps, 0.061 uA (1.64 %) the three comparators, 0.034 uA (0.90 %) the capacitor arrays, 0.008 uA (0.21 %) bias_gen and 0.006 uA (0.15 %) the select devices; 0.151 uA (4.04 %) root sum of squares. The means, +0.28 to +0.30 uA, hold half the history shift, since the search follows 9 kOhm reads only |
+| `make thresholds`, 7.5 uA | 5eaa512 | 22 of 30 samples, mean -0.207 uA, sigma 0.251 uA, with the read schedule and search of that commit; not run since |
+| `make thresholds`, 15 uA | 5eaa512 | 20 of 30 samples, mean -0.093 uA, sigma 0.247 uA, with the read schedule and search of that commit; not run since |
+| `make offset-corners`, 3.75 uA | 2a92588 | ss_cold 29 of 30, mean -0.213 uA, sigma 0.142 uA; sf_hot 25 of 30, mean -0.274 uA, sigma 0.181 uA, with the read schedule and search of that commit; not run since |
 | `make crossed` | 2a92588 | mirror, clamp loops and noise within their rows at all 11 crossed corners; the comparator decides every case at 10 of them, and misses one case at ss, 1.08 V, -40 C with passives at bcs (pending key crossed_comparator) |
 | `make error-rate`, model | d289c74 | code error rate, 20000 reads of each level and spread: 0 at 2 and 4 % sigma for every level; at 6 % 0.015 % (40 kOhm); at 8 % 0.035, 0.085, 0.265 and 0 %; at 10 % 0.36, 0.40, 0.88 and 0 % (10, 20, 40 and 80 kOhm) |
 
-Each offset figure is taken over the samples that gave one, and signoff reports a row with a sample missing as not measured. CPU time is the open row read_cpu: one 16-read transient takes about 556 s of CPU at ss_cold (442 s of analysis time in the CI run on e613a06), and that CI run took 43 min 0 s of wall time on 8 cores, the OpenROAD flow, the model bench and the four planted faults included.
+CPU time is the open row read_cpu: the 16-read transient took 323 to 378 s of analysis time over the five corners in the CI run on 760acf8 (442 s at ss_cold before), against 360 s.
 
 ## Use
 

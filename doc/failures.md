@@ -193,7 +193,7 @@ Runs of `signoff sim signoff/nukta_sense.toml model --corner tt` on the working 
 
 ## Mirror release, control timing and signal share
 
-These runs used `signoff sim` on the working tree of the change that releases the mirrors earlier, with the drawn cells extracted. G is the read's gain d(A3 - B3)/dI_cell at the 3.75 uA threshold. s is the share of the settled signal that reaches the integrating nodes: in `make signal-share` the read core's G as it runs over G with 25 ns more settling, reading 50 and 57 kOhm in turn every 30 ns; in the mirror bench (signoff/column_mirror.toml) the copy charge difference of a 48 and a 53.3 kOhm column over its settled value, in one read after 600 ns idle. The offset bench without mismatch gives G from the reads of its two searches, each read following a 9 or an 88 kOhm read.
+These runs used `signoff sim` on the working tree before commit 760acf8, whose files they share for the kept rows, with the drawn cells extracted. The rejected attempts ran on earlier states of that work. G is the read's gain d(A3 - B3)/dI_cell at the 3.75 uA threshold. s is the share of the settled signal that reaches the integrating nodes: in `make signal-share` the read core's G as it runs over G with 25 ns more settling, reading 50 and 57 kOhm in turn every 30 ns; in the mirror bench (signoff/column_mirror.toml) the copy charge difference of a 48 and a 53.3 kOhm column over its settled value, in one read after 600 ns idle. The offset bench without mismatch gives G from the reads of its two searches, each read following a 9 or an 88 kOhm read.
 
 ### Release instant and control timing
 
@@ -213,6 +213,8 @@ The flow's limit is no negative slack at the slow and fast Liberty corners, with
 | A half-cycle PRECHARGE, from the falling edge that registers SE to the next rising edge, missed the 1 ns control budget at the slow Liberty corner by 0.119 ns in the routed flow. | An output that moves on both CLK edges needs a gate of two flip-flops, and the clock tree, the falling edge's clock inverter, the flip-flop, the gate and the output buffer together take 1.02 ns. The stock clock tree always built a root and two leaf buffers for 13 sinks. | PRECHARGE is one falling-edge flip-flop and lasts a full cycle, so the mirrors are released at 7.2 ns rather than 4.7 ns. The budget was kept. |
 | With WLEN ending at 22.2 ns the offset bench's G at tt fell to 23.9 mV/uA, after a 9 kOhm read to about 19 mV/uA. | Over the longer pause between word lines the clamps and the mirror gates drift further from their read levels, so the next read settles less in its 7.5 ns. | WLEN ends at 27.2 ns: G is 36.1 mV/uA at tt. The word lines are on 25 ns a read instead of 20 ns, which costs about 17 uA of supply current at 20 MHz. |
 | The supply current over reads 11 to 14 rose from 350.8 to 370.1 uA, and over reads 2 to 4 from 363.3 to 382.7 uA. | Longer word lines (about 17 uA) and the falling-edge stage of the sequencer with its clock inverter (2.3 uA). | Open: listed in signoff/pending with the start-up of the biases, which the next step of the plan of work takes on. |
+
+| In the CI run on 760acf8, sample 5 of the offset bench gave no figure: its search after 9 kOhm found no bracket of 0.02 uA within eight reads. | Its comparator trips near A - B = -6 mV, and its first search read, made while VBN and VBP still settle from reset, read 2.3 mV lower than a read of the same cell 600 ns later. The search reread that bracket end, found it disagreeing, dropped it and had no reads left. | Twelve reads a search (80f1e53): the sample closes in 37 reads, and all 30 samples give a figure, 13 to 37 reads each and 24.8 on average. |
 
 ### Signal share and an active drive of the gate lines
 
