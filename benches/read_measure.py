@@ -55,12 +55,17 @@ def deck_params(deck_path):
 
 
 def read_plan(deck_path):
-    """Row resistances r1 to r16 from the deck that ran, in read order."""
+    """Resistances of the rows read, r1 to r<reads>, from the deck that ran, in read order."""
     values = deck_params(deck_path)
     missing = [f"r{k}" for k in range(1, ROWS + 1) if f"r{k}" not in values]
+    if "reads" not in values:
+        missing.append("reads")
     if missing:
         raise MeasureError(f"the deck sets no {', '.join(missing)}")
-    return [values[f"r{k}"] for k in range(1, ROWS + 1)]
+    count = values["reads"]
+    if count != int(count) or not 1 <= count <= ROWS:
+        raise MeasureError(f"the deck's reads={count:g} is not a row count from 1 to {ROWS}")
+    return [values[f"r{k}"] for k in range(1, int(count) + 1)]
 
 
 def planned_stop(deck_path):

@@ -33,7 +33,7 @@ FIGURE = "offset_after_9k_ua"
 DRIVER = "sg13g2_and2_1"
 QUIET_DRIVER = "and2_without_mismatch"
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-BENCH_PIECES = ["offset.sp", "search_rows.inc", "fixture.inc", "dut_read_core.inc", "offset_search.inc"]
+BENCH_PIECES = ["offset.sp", "search_rows.inc", "fixture.inc", "column.inc", "dut_read_core.inc", "offset_search.inc"]
 
 
 class BreakdownError(Exception):

@@ -130,7 +130,7 @@ def test_files_round_trip(tmp_path):
     print("reading a wrdata table and a deck")
     write_table(tmp_path / "read.txt", two_reads())
     params = " ".join(f"r{k}=20k" for k in range(1, 17))
-    (tmp_path / "run.sp").write_text(f"* deck\n.param {params}\n.end\n")
+    (tmp_path / "run.sp").write_text(f"* deck\n.param {params}\n.param reads=16\n.end\n")
     assert rm.read_plan(tmp_path / "run.sp") == [20e3] * 16
     waves = rm.load_waveforms(tmp_path / "read.txt")
     assert waves["valid"].shape == waves["time"].shape
@@ -152,6 +152,20 @@ def test_bad_inputs_fail(tmp_path):
         rm.read_plan(tmp_path / "run.sp")
     with pytest.raises(rm.MeasureError):
         rm.measure_reads(waves, [40e3, 20e3, 10e3])
+
+
+def test_plan_of_fewer_reads(tmp_path):
+    print("taking the first rows of a deck with fewer reads than rows")
+    params = " ".join(f"r{k}={k}k" for k in range(1, 17))
+    (tmp_path / "run.sp").write_text(f"* deck\n.param {params}\n.param reads=4 tread=30n\n.end\n")
+    assert rm.read_plan(tmp_path / "run.sp") == [1e3, 2e3, 3e3, 4e3]
+    for reads in ("0", "17", "2.5"):
+        (tmp_path / "bad.sp").write_text(f"* deck\n.param {params}\n.param reads={reads}\n.end\n")
+        with pytest.raises(rm.MeasureError):
+            rm.read_plan(tmp_path / "bad.sp")
+    (tmp_path / "uncounted.sp").write_text(f"* deck\n.param {params}\n.end\n")
+    with pytest.raises(rm.MeasureError):
+        rm.read_plan(tmp_path / "uncounted.sp")
 
 
 def test_swapped_latch_and_valid():
