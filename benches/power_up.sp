@@ -4,8 +4,8 @@
 .include array.spice
 
 * Read plan
-* 44 kOhm reads at 4.55 uA and 72 kOhm at 2.78 uA, next to the 3.75 uA threshold that an
-* unsettled bias moves most; 9 kOhm at 22.2 uA sets all three comparators before the last 44k.
+* 44 kOhm (4.55 uA) and 72 kOhm (2.78 uA) lie on either side of the 3.75 uA threshold, and
+* 9 kOhm (22.2 uA) above all three thresholds, before a second 44 kOhm read.
 .param r1=44k r2=72k r3=9k r4=44k
 .param r5=20k r6=20k r7=20k r8=20k r9=20k r10=20k r11=20k r12=20k
 .param r13=20k r14=20k r15=20k r16=20k
