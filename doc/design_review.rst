@@ -149,7 +149,7 @@ covers it. Where the fix is planned for a later step of the plan of work in the 
      - The offset search bracketed the trip point to 0.19 uA at worst.
      - serious
      - A secant step on A - B at LATCH, outward steps, then bisection to a bracket of at most
-       0.02 uA, printed as bracket_ua.
+       0.02 uA, printed for each search as bracket_after_9k_ua and bracket_after_88k_ua.
      - offset bench, and the search's test on a stand-in with a known trip point
    * - R17
      - The mirrors settled with a time constant near 13 ns against 5 ns from release to HOLD, so

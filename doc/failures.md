@@ -90,7 +90,7 @@ These runs are on the schematic, with `signoff sim signoff/nukta_sense.toml BENC
 | A read run that stopped early could still give read figures. | The measurement only counted SE rises against the plan. | read_measure.py refuses a transient that ended before tfirst + reads x tread. |
 | At ff_hot with the ripple at 180 and 270 degrees, read_measure.py counted 17 SE rises for 16 reads and gave no figure. | SE keeps pulsing, and the rise that would start a 17th read falls on the last time point, where the rippled half supply is low. | SE rises in the last nanosecond of the table are ignored. |
 | The offset search hid the first read after reset and bracketed the trip point to 0.19 uA at worst. | A warm-up read was discarded, and the search widened by 3 % steps and bisected only a few times. | Every read counts. A secant step on A - B at LATCH, outward steps and bisection on the cell's conductance end with a bracket of at most 0.02 uA, and a last read repeats the start cell, whose current is the figure's reference as before. On the read core at tt the 7.5 uA search ends in 7 reads with a 0.015 uA bracket (offset -0.010 uA). |
-| At 15 uA the offset search on the measured cell current saw decisions out of order, because a read at a lower resistance measured less current than the read before it. | The measured cell current moves by 0.3 % with the reads before it, and the first read after reset draws 1 to 2.5 % more. | The search runs on the conductance scaled by read 0's cell voltage, which rises with every step in resistance, and prints the first read's extra current (first_read_current_shift_ua). |
+| At 15 uA the offset search on the measured cell current saw decisions out of order, because a read at a lower resistance measured less current than the read before it. | The measured cell current moves by 0.3 % with the reads before it, and the first read after reset draws 1 to 2.5 % more. | The search runs on the conductance scaled by read 0's cell voltage, which rises with every step in resistance, and prints the first read's extra current (first_read_current_shift_ua). Since 760acf8 the scale is the mean cell voltage of each search's first read, and the first read's shift is printed on A - B, referred to the cell current, as first_read_shift_ua. |
 | At tt, on the read core, the first read after reset of the 53.3 kOhm cell decides above the 3.75 uA threshold (A3 - B3 +0.57 mV at LATCH) and a later read of the same cell decides below (-1.48 mV), so the offset search gives no figure. | The first read starts from another mirror pre-bias and draws 1.3 % more current (R15 in the design review). | Open: the search reports it as a fault. |
 | At tt, on the read core, comparator 1 decided below the 15 uA threshold with A1 - B1 at +3.9 mV and above it at +0.65 mV, so the offset search gives no figure. | The inputs keep integrating after LATCH, so A - B at LATCH does not alone decide (R11 in the design review). | Open: the search reports it as a fault. |
 
