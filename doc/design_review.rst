@@ -257,6 +257,12 @@ covers it. Where the fix is planned for a later step of the plan of work in the 
      - Not yet built. Each spare runs on the axis or is split into mirrored halves, in step 6 of
        the plan of work.
      - to come: comparator bench with its spares at their read levels and the no-mismatch row
+   * - R30
+     - RST_N rising 20 ns after the supply ramp, before the unreset bias_gen settled, gave
+       wrong codes in the first reads.
+     - serious
+     - RST_N stays low 1 us after VDD and IBIAS, in the datasheet and README.
+     - power_up bench
 
 Changes since the reviewed plan
 -------------------------------

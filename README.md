@@ -25,9 +25,9 @@ The figures below come from the CI run on commit 760acf8 (`.ci/run` on a clean c
 
 | Row | Limit | Figure | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| read_codes_tt | 16 reads | 16 | tt | extracted cells, CI | met |
-| read_codes | 16 reads | 16 at every corner | all | extracted cells, CI | met |
-| ripple_codes | 16 reads | 16 in all 20 runs (5 corners, 4 phases) | all | extracted cells, CI | met |
+| read_codes_tt | 16 reads | 16 | tt | extracted cells without mismatch, CI | met |
+| read_codes | 16 reads | 16 at every corner | all | extracted cells without mismatch, CI | met |
+| ripple_codes | 16 reads | 16 in all 20 runs (5 corners, 4 phases) | all | extracted cells without mismatch, CI | met |
 | bitline_error | 30 mV | 10.49 mV | sf_hot | extracted cells, CI | met |
 | access_time | 25 ns | 23.72 ns | ss_cold | extracted cells, CI | met |
 | offset_3u75 | -0.4 to 0.4 uA, mean +/- 3 sigma | mean -0.028 uA, sigma 0.158 uA over 30 of 30 samples, so -0.50 to +0.45 uA | tt | extracted cells, 80f1e53 | not met, pending |
@@ -41,7 +41,7 @@ The figures below come from the CI run on commit 760acf8 (`.ci/run` on a clean c
 | flow_setup | 0 ns | 0.040 ns | slow Liberty corner | flow, CI | met |
 | flow_hold | 0 ns | 0.127 ns | fast Liberty corner | flow, CI | met |
 
-The project's own rows in signoff/nukta_sense.toml gave these figures in the same runs:
+The project's own rows in signoff/nukta_sense.toml gave these figures in the same runs, and the power-up rows in runs of their bench at each corner on 14d9685:
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
@@ -50,6 +50,8 @@ The project's own rows in signoff/nukta_sense.toml gave these figures in the sam
 | signal_gain | at least 25 mV/uA, G without mismatch | 30.16 mV/uA at fs_cold, 36.08 mV/uA at tt | extracted cells, CI | met |
 | offset_history | 0.03 uA on every sample, trip after 9 kOhm less trip after 88 kOhm | 0.55 to 0.61 uA over the 30 samples | extracted cells, 80f1e53 | not met, pending |
 | offset_history_corners | 0.03 uA without mismatch at every corner | 0.20 uA at ss_cold to 0.75 uA at ff_hot | extracted cells, CI | not met, pending |
+| power_up_codes | 4 reads of 44, 72, 9 and 44 kOhm from the first edge allowed after RST_N rises 1 us after a 20 ns supply ramp | 4 at every corner | extracted cells without mismatch, 14d9685 | met |
+| power_up_bitline_window | 30 mV in those reads | 22.17 mV at sf_hot (5.90 to 8.88 mV at the other corners) | extracted cells, 14d9685 | met |
 | read_noise | 30 nA | 21.3 nA at ff_hot | schematic clamps and bias_gen, extracted mirrors, CI | met |
 | model_latch_valid | 0.3 ns, model against transistors | 0.199 ns | model against extracted cells, CI | met |
 | model_difference | 20 %, A - B at LATCH of the comparators next to each level | 12.4 % | model against extracted cells, CI | met |
@@ -114,6 +116,7 @@ The datasheet, doc/datasheet.md, gives the ports, the read timing and the electr
 |---|---|---|
 | read | benches/read.sp | 16 reads of the column every 30 ns, levels at -10, 0 and +10 % and four repeats, the first at the end of the reset wait. Each comparator flips next to its threshold both ways, 44 kOhm follows 9 kOhm and 72 kOhm follows 88 kOhm. It prints LATCH to VALID of every read and the largest \|V(BL) - 0.2 V\| from HOLD falling to LATCH rising |
 | ripple | benches/ripple.sp | The read bench with a 100 mVpp 50 MHz square (200 ps edges) on the supply through 5 Ohm, at four phases. Each read next to a threshold meets one ripple edge 0 to 1.4 ns after the CLK edge that raises LATCH, in 0.2 ns steps, rotated by the phase (benches/ripple_pwl.inc, written by scripts/ripple_pwl.py) |
+| power_up | benches/power_up.sp | The supply ramped from 0 V in 20 ns through 5 Ohm, IBIAS from a 10 uA sink that carries no current at 0 V, RST_N released 1 us after the ramp, and reads of 44, 72, 9 and 44 kOhm from the first edge that the reset wait allows. It prints the codes, the bitline window and when VBN and VBP came within 5 mV of their values at release |
 | idd | benches/idd.sp | 14 reads of a 10 kOhm cell at 20 MHz from the first after the reset wait; average supply current over reads 2 to 4 and over reads 11 to 14, both judged, with read 1, the drift of VBN and VBP, and the sequencer's share from a twin sequencer driven alike |
 | loop | benches/loop.py | Each clamp loop broken for AC at the OTA's inverting input, phase margin and load-mirror pole |
 | offset | benches/offset.sp | Trip point of comparator 3 on the read core, searched once with a 9 kOhm read before each search read and once with an 88 kOhm read, each to a bracket of at most 0.02 uA (benches/offset_search.inc, rows in benches/search_rows.inc). The figure is the mean of the two searches, the history row their difference. The first read after reset steers the search and its shift is printed, with the read's gain G |
@@ -192,4 +195,4 @@ In signoff/nukta_sense.toml these cells are simulated from their extracted layou
 | D[1:0] | output | code, D = T1 + T2 + T3 |
 | VALID | output | high once all three comparators have decided |
 
-A read runs for 6 CLK cycles from the falling CLK edge that registers SE, so reads may follow each other every 30 ns. WLEN and PRECHARGE rise at that falling edge, LATCH falls at the next rising edge, PRECHARGE falls at the next falling edge, HOLD falls at the third rising edge and LATCH rises at the fourth, WLEN falls at the fifth falling edge and HOLD rises at the rising edge after it. SE must be stable 0.68 ns before the falling edge at the slow corner; a host register that launches it from the rising edge (0.3 ns in the benches) meets that. VALID falls after the first rising edge after the falling edge that registers SE, so you must ignore VALID and D at the first rising CLK edge after you raise SE. After RST_N rises the sequencer waits 20 cycles (RESET_WAIT) for the clamps to settle, and a read requested during the wait starts at the falling edge after the 21st rising edge after reset release. An SE rise is seen from the falling edge after the second rising edge after the release on, because the reset synchroniser holds the sequencer in reset until then.
+A read runs for 6 CLK cycles from the falling CLK edge that registers SE, so reads may follow each other every 30 ns. WLEN and PRECHARGE rise at that falling edge, LATCH falls at the next rising edge, PRECHARGE falls at the next falling edge, HOLD falls at the third rising edge and LATCH rises at the fourth, WLEN falls at the fifth falling edge and HOLD rises at the rising edge after it. SE must be stable 0.68 ns before the falling edge at the slow corner; a host register that launches it from the rising edge (0.3 ns in the benches) meets that. VALID falls after the first rising edge after the falling edge that registers SE, so you must ignore VALID and D at the first rising CLK edge after you raise SE. After RST_N rises the sequencer waits 20 cycles (RESET_WAIT) for the clamps to settle, and a read requested during the wait starts at the falling edge after the 21st rising edge after reset release. RST_N must stay low for at least 1 us after VDD and IBIAS reach their operating values, because bias_gen is not reset and settles from power-up in that time (power_up bench, rows power_up_codes and power_up_bitline_window). The 20-cycle wait covers the clamps only. If RST_N rises sooner, the first reads return wrong codes. An SE rise is seen from the falling edge after the second rising edge after the release on, because the reset synchroniser holds the sequencer in reset until then.

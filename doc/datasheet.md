@@ -74,7 +74,7 @@ The sheet's corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs),
 
 Each control is a flip-flop's output: WLEN and PRECHARGE from falling-edge flip-flops, HOLD and LATCH from rising-edge ones. At tt they follow their CLK edge by 0.45 ns (WLEN), 0.48 ns (PRECHARGE), 0.31 ns (HOLD) and 0.29 ns (LATCH), from the model bench's run of the synthesised sequencer.
 
-You may raise SE every 30 ns (6 cycles). SE must be stable 0.68 ns before the falling CLK edge at the slow corner, which a host register launching it from the rising edge meets. Ignore VALID and D at the first rising CLK edge after you raise SE, and take D at the first later edge that samples VALID high. After RST_N rises, the sequencer waits 20 cycles for the clamps to settle; a read that you request during the wait starts at the falling edge after the 21st rising edge after the release. An SE rise is seen from the falling edge after the second rising edge after the release on, because the reset synchroniser holds the sequencer in reset until then. An SE rise that arrives while a read runs is held and starts the next read at the first idle falling edge.
+You may raise SE every 30 ns (6 cycles). SE must be stable 0.68 ns before the falling CLK edge at the slow corner, which a host register launching it from the rising edge meets. Ignore VALID and D at the first rising CLK edge after you raise SE, and take D at the first later edge that samples VALID high. After RST_N rises, the sequencer waits 20 cycles for the clamps to settle; a read that you request during the wait starts at the falling edge after the 21st rising edge after the release. RST_N must stay low for at least 1 us after VDD and IBIAS reach their operating values, because bias_gen is not reset and settles from power-up in that time. The 20-cycle wait covers the clamps only. If RST_N rises sooner, the first reads return wrong codes. The 1 us comes from the power_up bench (rows power_up_codes and power_up_bitline_window, run at each corner on 14d9685, extracted cells): after a 20 ns supply ramp, with IBIAS from a sink that carries no current at 0 V, VBN and VBP come within 5 mV of their values at release 0.60 to 0.76 us after the ramp, and with RST_N released 1 us after it the first four reads, of 44, 72, 9 and 44 kOhm, return the right codes at every corner with the bitline within 22.2 mV of 0.2 V. An SE rise is seen from the falling edge after the second rising edge after the release on, because the reset synchroniser holds the sequencer in reset until then. An SE rise that arrives while a read runs is held and starts the next read at the first idle falling edge.
 
 ## Electrical characteristics
 
@@ -82,8 +82,8 @@ Min and max are over the five corners; typ is tt. The transistor figures come fr
 
 | Parameter | Condition | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Correct codes | 16 reads, every level at -10, 0 and +10 % and 4 repeats | 16 | 16 | 16 | 16 | reads | extracted |
-| Correct codes with ripple | as above, 100 mVpp 50 MHz ripple, 4 phases, 20 runs | 16 | 16 | 16 | 16 | reads | extracted |
+| Correct codes | 16 reads, every level at -10, 0 and +10 % and 4 repeats, without mismatch | 16 | 16 | 16 | 16 | reads | extracted |
+| Correct codes with ripple | as above, 100 mVpp 50 MHz ripple, 4 phases, 20 runs, without mismatch | 16 | 16 | 16 | 16 | reads | extracted |
 | Access time, SE to VALID | slowest of 16 reads | 21.68 | 22.26 | 23.72 | at most 25 | ns | extracted |
 | LATCH to VALID | slowest of 16 reads | 1.72 | 2.19 | 3.46 | at most 2.8, not met | ns | extracted |
 | Bitline error at LATCH | largest of 16 reads | 1.47 | 3.22 | 10.49 | at most 30 | mV | extracted |
@@ -119,7 +119,7 @@ These runs outside CI add to the table, all with the drawn cells extracted. The 
 
 ## Unmet rows
 
-These rows of the specification, and of the project's own, are not met. Each stays open in signoff/pending with its best figure, and doc/failures.md records the attempts.
+These rows of the specification, and of the project's own, are not met. Each stays open in signoff/pending with its best figure, and doc/failures.md records the attempts. With mismatch, a cell at -10 or +10 % next to the 3.75 uA threshold can read the wrong code, because offset_3u75 and offset_history are not met.
 
 | Row | Limit | Best figure | Source |
 |---|---|---|---|
