@@ -61,21 +61,13 @@ vsel16 sel16 0 0
 .include column.inc
 .include dut_read_path.inc
 
+* Bias nodes, saved beside the read's own before its transient
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(vdd) v(se) v($latch_node) v($hold_node) v(valid) v(d0) v(d1) v(bl) $integrating_nodes
 save v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vmir)
-echo "power_up: transient to $&tstop s, RST_N released at $&release_time s"
-tran 20p $&tstop 0 100p
-let a1 = v($integrating_nodes[1])
-let b1 = v($integrating_nodes[2])
-let a2 = v($integrating_nodes[3])
-let b2 = v($integrating_nodes[4])
-let a3 = v($integrating_nodes[5])
-let b3 = v($integrating_nodes[6])
-wrdata read.txt v(vdd) v(se) v($latch_node) v($hold_node) v(valid) v(d0) v(d1) v(bl) a1 b1 a2 b2 a3 b3
+.endc
+.include read_run.inc
+
+.control
 * Bias waveforms, kept in the run folder for a look at their settling
 wrdata bias.txt v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vmir)
 
@@ -88,8 +80,6 @@ meas tran vbn_settled when vbn_error=5m cross=last from=0 to=$&release_time
 meas tran vbp_settled when vbp_error=5m cross=last from=0 to=$&release_time
 let vbn_settle_ns = (vbn_settled - supply_time) * 1e9
 let vbp_settle_ns = (vbp_settled - supply_time) * 1e9
-let release_after_supply_ns = (release_time - supply_time) * 1e9
-print vbn_settle_ns vbp_settle_ns release_after_supply_ns
-rusage time
+print vbn_settle_ns vbp_settle_ns
 .endc
 .end
